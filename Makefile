@@ -1,0 +1,68 @@
+# signsharecorrelator build
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LIBERTY_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+SEQUENCER_RTL := rtl/sequencer.sv
+COSIM_RTL := rtl/sequencer_cosim.sv $(SEQUENCER_RTL)
+STIM_BENCHES := function power transfer orthogonal supply
+STIMULI := $(foreach bench,$(STIM_BENCHES),build/stim/$(bench).spice build/stim/$(bench).json)
+CONFIG := signoff/correlator.toml
+
+.PHONY: all setup netlists sequencer stimuli function signoff test clean
+
+all: netlists sequencer stimuli
+
+netlists: $(NETLISTS)
+
+sequencer: build/synth/sequencer.v build/rtl/sequencer_cosim
+
+stimuli: $(STIMULI)
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# d_cosim model; sequencer.spice names this exact file
+build/rtl/sequencer_cosim: $(COSIM_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(COSIM_RTL)
+
+# synthesis to the kit's standard cells, for the sequencer's netlist power
+SYNTH_SCRIPT = read_slang $(SEQUENCER_RTL) --top sequencer; \
+	synth -top sequencer -flatten; dfflibmap -liberty $(LIBERTY_TYP); \
+	abc -liberty $(LIBERTY_TYP); opt_clean; \
+	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+	tee -o build/synth/sequencer_stat.txt stat -liberty $(LIBERTY_TYP); \
+	write_verilog -noattr -noexpr build/synth/sequencer.v
+
+build/synth/sequencer.v: $(SEQUENCER_RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/synth/sequencer.log -p '$(SYNTH_SCRIPT)'
+
+$(STIMULI) &: signshare/benchstim.py signshare/stimulus.py signshare/chips.py
+	$(PYTHON) -m signshare.benchstim --out build/stim
+
+# main job: the four-user function bench at typical, and a plot of the held outputs
+function: all
+	signoff sim $(CONFIG) function --corner tt
+	$(PYTHON) -m signshare.plot build/signoff/correlator.sim.function/spec/function/tt/function.dat \
+		build/function_tt.png
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+signsharecorrelator function: four users at +/-50 mV, decisions of symbols 0 and 1
+.include $ROOT/benches/common.spice
+.include $ROOT/build/stim/function.spice
+
+vvdrv vdrv 0 {vdrv}
+
+.save v(outp) v(outn) v(bit) v(bit_valid) v(hold)
+.options reltol=1e-3 chgtol=1e-12 klu
+.tran 0.5n 1.14u uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata function.dat v(outp) v(outn) v(bit) v(bit_valid) v(hold)
+.endc
+.end

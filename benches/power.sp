@@ -1,0 +1,17 @@
+signsharecorrelator power: supply currents of the whole circuit with four users at +/-50 mV
+.include $ROOT/benches/common.spice
+.include $ROOT/build/stim/power.spice
+
+vvdrv vdrv 0 {vdrv}
+
+.save i(vvdd) i(vvdrv) v(bit_valid)
+.options reltol=1e-3 chgtol=1e-12 klu
+.tran 0.5n 1.14u uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata power.dat i(vvdd) i(vvdrv) v(bit_valid)
+.endc
+.end

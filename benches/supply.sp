@@ -1,0 +1,18 @@
+signsharecorrelator supply: zero input, 50 mVpp 10 MHz square ripple on VDRV with an edge on the share edge
+.include $ROOT/benches/common.spice
+.include $ROOT/build/stim/supply.spice
+
+* ripple_delay puts one ripple edge on bank A's share edge in symbol 1
+vvdrv vdrv 0 pulse({vdrv-0.025} {vdrv+0.025} {ripple_delay} 100p 100p 49.9n 100n)
+
+.save v(outp) v(outn) v(hold)
+.options reltol=1e-3 chgtol=1e-12 klu
+.tran 0.5n 1.52u uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata supply.dat v(outp) v(outn) v(hold)
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit, by reading and hand calculation. The
+table keeps each fault that could be shown with a concrete case, how bad it was, what was
+changed, and the bench or test of this project that covers it. Benches named here are those of
+``signoff/correlator.toml``; tests are under ``tests/``. Parts that are not built yet are
+named as such, and their covering runs stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bank B does not share in symbol 0, so a two-symbol run (1.0 us) makes one decision,
+       not two.
+     - breaks the decision rows
+     - The whole-circuit benches run to chip 12 of symbol 2 (1.17 us). ROW is loaded at
+       reset release.
+     - ``function`` bench (rows ``decisions_tt`` and ``decisions``); ``test_sequencer.py``
+       checks that bank B stays reset in symbol 0.
+   * - R2
+     - With PH1 rising 0.6 ns after CLK and strobes arriving 0.67 to 1.0 ns after CLK, cell
+       i-1 reopens in chip i and the gain falls to about 0.4. A d_cosim bridge without delay
+       hides it.
+     - likely breaks gain and orthogonal
+     - PH1E rises 1.5 ns after CLK. Every bench's d_cosim model delays the sequencer outputs
+       by 1.1 ns, the output budget that the flow must meet at its slow corner.
+     - ``track`` bench (strobes 1.1 ns late, own row ``track_settling``); ``function`` and
+       ``transfer`` through ``spice/sequencer.spice``. The flow's output-delay constraint
+       comes with the flow, which is not built yet.
+   * - R3
+     - Charge freezes when SE opens, so a long bottom-plate lag shortens the settling window
+       to 2.3 ns and leaves 0.6 to 1.3% unsettled, with a memory term from the bank's
+       previous symbol.
+     - risk
+     - PH1 falls 0.15 to 0.3 ns after PH1E. Switches are sized for a time constant under
+       0.28 ns with the worst-case capacitor.
+     - ``track`` bench at every corner (after a full-scale chip of the opposite sign);
+       ``transfer`` reads bank A twice (symbols 0 and 2).
+   * - R4
+     - At slow_cold a follower VSG of 0.65 V leaves the current source 0.16 V with a
+       +200 mV output, below VDSAT + 100 mV.
+     - breaks headroom, likely linearity
+     - Wide followers in weak inversion, VSG at most 0.55 V at slow_cold.
+     - ``transfer`` bench prints ``headroom_mv`` (own row ``headroom``), with gain and
+       linearity at every corner.
+   * - R5
+     - About 230 clocked flip-flops take the sequencer to 0.8 to 1.1 mW and the total to
+       1.5 mW.
+     - likely breaks power
+     - Strobes are decoded from the chip counter, and the 128 sign bits are clock-gated in
+       groups of eight.
+     - ``power`` bench, which adds the synthesised sequencer's power with the bench's
+       activity.
+   * - R6
+     - 65 to 100 whole-circuit symbol runs need 41 to 63 minutes on 8 cores, and a
+       six-symbol transfer run exceeds one run's 30-minute limit.
+     - breaks the CI aim
+     - Four amplitudes in ``transfer``, block benches where a block is enough, the ripple
+       phase sweep as a make target.
+     - CPU time of every bench and of the whole CI run, listed in the README.
+   * - R7
+     - The comparator fired inside HOLD, and its kickback of a few fC moves the held output
+       by up to 20 mV.
+     - likely breaks supply
+     - The comparator is clocked at chips 8 to 11, BIT is captured at chip 12, HOLD starts at
+       chip 16.
+     - ``supply`` bench (worst error over the HOLD window of both banks).
+   * - R8
+     - A 10 MHz ripple is five periods a symbol, so every symbol sees one alignment, and a
+       symmetric schematic reads about zero whatever the design.
+     - the bench cannot find the worst case
+     - The ripple edge is placed on bank A's share edge. An eight-phase sweep is a make
+       target whose results are recorded.
+     - ``supply`` bench. The row counts only on the extracted bank, which is not drawn yet.
+   * - R9
+     - RST_N released 0.1 ns before CLK can free the counter one edge before the LFSR, and
+       the local code runs one chip off.
+     - risk
+     - Reset is asserted asynchronously and released through two flip-flops that free every
+       register on the same edge.
+     - ``test_sequencer.py`` (reset asserted mid-symbol); the logic bench with several
+       release phases and the flow's recovery timing are not built yet.
+   * - R10
+     - A follower pair of 80 um^2 leaves the 1% orthogonal limit only 3.1 sigma away.
+     - risk
+     - Follower W x L of at least 160 um^2 and current sources of at least 100 um^2.
+     - ``orthogonal`` bench, 8 fixed seeds.
+   * - R11
+     - Comparator inputs of 4 um^2 give about 3.5 mV of offset sigma.
+     - risk
+     - Input devices of at least 10 um^2.
+     - ``comparator`` bench, 30 fixed seeds.
+   * - S1
+     - HOLD fell on the clock edge that turns SEL off and RST on. An ADC that samples on
+       HOLD's falling edge can take a value already being pulled to VCM, while benches that
+       read inside the window still pass.
+     - breaks the held output for an ADC that samples on HOLD's fall
+     - HOLD is high for chips 16 to 61, so the output stays valid for a full chip after HOLD
+       falls.
+     - ``transfer`` and ``orthogonal`` take the output at HOLD's falling edge;
+       ``test_sequencer.py`` checks the HOLD window.
+
+Departures from the plan
+------------------------
+
+The switch-driver slice forms SE and S with NOR gates from active-low strobes and active-low
+phase lines, and buffers the crossbar with one inverter from active-low crossbar words. The
+function at the cell's gates is the one of the plan (SE = strobe AND PH1E, S = strobe AND PH1),
+with 12 devices a slice instead of 20, because the slices set the whole circuit's CPU time.
+
+HOLD is high for chips 16 to 61 instead of 16 to 62 (case S1).
+
+The chip counter is two one-hot rings of eight rather than a binary counter, so each strobe is
+one gate behind two flip-flops and reaches the drivers within the 1.1 ns budget.

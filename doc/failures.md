@@ -1,0 +1,88 @@
+# Design failures
+
+Each entry is a failure met while building the design, with its cause and the fix. Figures come
+from plain ngspice or Icarus runs of the named block at typical unless stated otherwise.
+
+## Sequencer and its simulation
+
+**All 331 sequencer outputs dead under d_cosim.** The first wrapper had one 331-bit output port.
+Icarus hands d_cosim at most 32 bits a port, so nothing came through. The wrapper now splits every
+64-bit vector into two 32-bit ports, and d_cosim still sees one 331-node output vector.
+
+**ngspice 45 crashed in the whole circuit.** One `dac_bridge` instance with all 331 sequencer
+outputs corrupted the heap (segmentation fault before the operating point). The bridges are now
+split into one instance a group (strobes, bank, each crossbar word, the controls), which runs.
+
+**Sequencer power 0.663 mW.** With 45 flip-flops on the free-running clock and one level of clock
+gates, synthesis to the kit's cells gave 0.663 mW with the bench activity. The row, bank and
+first-symbol registers are now gated to symbol ends, the phase registers to the ten chips where a
+window edge falls, and the sign bits per bank before per group of eight. The figure is now
+0.612 mW. Each flip-flop of the library takes about 51 fJ a clock at its clock pin, more than the
+36 fJ that the plan assumed, so the sequencer stays above its 0.4 mW budget line while the total
+stays inside the specification's.
+
+**Strobes late.** Decoding the strobes from a binary counter and driving 128 crossbar gates from
+one share register made them arrive 1.6 ns after the clock in a slow-corner placement estimate,
+beyond the 1.1 ns that the phase generator allows for. The chip counter is now two one-hot rings
+of eight, so every strobe is one AND gate behind two flip-flops, and each group of eight crossbar
+lines has its own copy of the share register. Some XN outputs still reach 1.25 ns in that
+estimate; the flow is not built yet and will show the real figure.
+
+**Gate-level activity wrong without delays.** A zero-delay simulation of the synthesised netlist
+toggled the bank register at reset release and left the sign bits unknown, because the gated
+clocks arrive a delta after the flip-flops have already changed. The power run now annotates
+typical SDF delays, and its trace then equals the RTL trace.
+
+## Sampling path
+
+**Held sample off by 0.35 to 0.46% against the chip.** When SE opens, MB's channel charge splits
+unevenly because MS's resistance depends on the input. This is a linear gain term that does not
+depend on what the cell held before (a repeat sample shows the same value), so it belongs to the
+gain, not to settling. The track bench now compares the sample taken after the opposite chip
+with a repeat of the same chip, which leaves only settling and memory.
+
+**Hold leakage at fast_hot.** When S opens, MS's charge pushes T and B down together, and B ended
+near 0 V, where MB and the crossbar leak. A held sample lost 2.3 mV (1.15%) over 62 chips at
+fast_hot. A 2 um zero switch and a slow S fall bring it to 0.66 mV (0.33%). Two 20 fF
+capacitors from T to VSS would bring it to 0.02 mV; they change the cell and are not in this cut.
+
+**Operating point fails at slow_cold.** With every switch off the capacitor nodes float, and the
+operating point stalls at 0 C and below. The bank and the track bench set those nodes to VCM
+with .ic, and the whole-circuit benches start from those values without an operating point.
+
+**Delay of the phase generator spread 1.6 to 2.8 ns.** The first rising-edge delay used a MIM
+capacitor and gave 2.1 ns at tt. An rppd of 27 um into an NMOS gate capacitor with stronger
+gates now gives 1.32 to 1.78 ns over the corners.
+
+**Driver slices dominated the CPU time.** With 20 devices a slice, the 128 slices were 65% of the
+whole circuit's 3,950 transistors. The slice is now two NOR2 gates and two inverters (12 devices)
+fed by active-low strobes, crossbar words and phase lines, which made a bank run 18 to 20%
+faster. Its series PMOS stacks rise more slowly, so the settling error at slow_cold doubled to
+0.012%, still a quarter of the project's 0.05% limit.
+
+**PH1 lag 0.31 ns at slow_cold.** The slices load PH1_N more than PH1E_N. The late-clock
+inverters are now 0.5 um long, which gives 0.18 to 0.27 ns.
+
+## Comparator
+
+**8.3 mV offset without mismatch.** A NAND SR latch loaded the two latch nodes differently
+depending on its own state. Inverters now buffer both latch nodes into a NOR SR latch, and the
+nominal offset is below 0.01 mV.
+
+**Offset sigma 2.76 mV.** With a 4 um tail and 2 um / 0.3 um latch devices the latch NMOS pair
+dominated the offset. The latch NMOS is now 8 um / 0.5 um with a 1 um tail, and the sigma over 30
+seeds is 1.6 mV.
+
+**Idle current read from an operating point.** The SR latch sits metastable in an operating
+point, which read 26 uA at tt. Idle current is now taken from a transient.
+
+## Benches
+
+**Timestep held at 50 ps.** The whole-circuit decks first used `.tran 50p`, and ngspice never
+steps further than the print step, so one bank of 64 cells took 3 CPU-seconds a nanosecond. The
+decks now print at 0.5 ns and use a relative tolerance of 1e-3, which halved the iterations of
+the same bank.
+
+**Noise bench operating point.** The held bus has no DC path, so leakage set its operating point
+(0.68 V through 1 Tohm). A 1 Mohm noiseless bench resistor from each follower input to VCM holds
+the bus within 2 mV of VCM, and moves the output noise by less than 0.2% against 10 Mohm.
