@@ -25,10 +25,11 @@ stimuli: $(STIMULI)
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and the kit's xschemrc
+# looks for its own files under $PDK, which may name another kit
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 

@@ -6,7 +6,7 @@ vvdrv vdrv 0 {vdrv}
 
 .save v(outp) v(outn) v(hold)
 .options reltol=1e-3 chgtol=1e-12 klu
-.tran 0.5n 1.52u uic
+.tran 0.5n 1.22u uic
 
 .control
 set wr_singlescale

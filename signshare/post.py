@@ -15,6 +15,7 @@ import numpy as np
 from signshare import waves
 
 FULL_SCALE_MV = 200.0
+ORTHOGONAL_READ_CHIPS = 8
 
 
 class PostError(ValueError):
@@ -40,13 +41,23 @@ def count_correct(decided, expected):
 
 # held output
 
+def hold_ends(time, hold, vdd):
+    """Instants where each complete HOLD pulse falls, where an ADC takes the output."""
+    return [end for _, end in waves.pulses(time, hold, vdd / 2) if end < time[-1]]
+
+
 def held_values(time, diff, hold, vdd):
-    """OUTP - OUTN where each HOLD pulse falls, the instant an ADC takes it."""
+    """OUTP - OUTN where each HOLD pulse falls."""
+    return [waves.value_at(time, diff, end) for end in hold_ends(time, hold, vdd)]
+
+
+def settled_values(time, diff, hold, vdd, delay):
+    """OUTP - OUTN a fixed delay after each HOLD pulse rises, where the run reaches it."""
     values = []
-    for start, end in waves.pulses(time, hold, vdd / 2):
-        if end >= time[-1]:
+    for start, _ in waves.pulses(time, hold, vdd / 2):
+        if start <= time[0] or start + delay > time[-1]:
             continue
-        values.append(waves.value_at(time, diff, end))
+        values.append(waves.value_at(time, diff, start + delay))
     return values
 
 
@@ -127,11 +138,11 @@ def transfer_bench():
     data, stim = _load("transfer", columns)
     amplitudes = stim["amplitudes_mv"]
     time = data["time"]
-    ends = [end for _, end in waves.pulses(time, data["v(hold)"], _vdd() / 2) if end < time[-1]]
-    if len(ends) < len(amplitudes):
-        raise PostError(f"{len(ends)} held outputs for {len(amplitudes)} symbols")
-    ends = ends[:len(amplitudes)]
-    outputs_mv = [1000.0 * waves.value_at(time, _diff(data), end) for end in ends]
+    held = held_values(time, _diff(data), data["v(hold)"], _vdd())
+    if len(held) < len(amplitudes):
+        raise PostError(f"{len(held)} held outputs for {len(amplitudes)} symbols")
+    outputs_mv = [1000.0 * value for value in held[:len(amplitudes)]]
+    ends = hold_ends(time, data["v(hold)"], _vdd())[:len(amplitudes)]
     gain, linearity = line_fit(amplitudes, outputs_mv)
     full_scale = [end for end, amplitude in zip(ends, amplitudes)
                   if abs(amplitude) >= FULL_SCALE_MV - 1e-6]
@@ -142,7 +153,10 @@ def transfer_bench():
 
 def orthogonal_bench():
     data, stim = _load("orthogonal", ["time", "v(outp)", "v(outn)", "v(hold)"])
-    held = held_values(data["time"], _diff(data), data["v(hold)"], _vdd())
+    # Both outputs are read eight chips into HOLD, where they have settled, so the run
+    # can stop there instead of at the end of bank B's window.
+    delay = ORTHOGONAL_READ_CHIPS * stim["chip_s"]
+    held = settled_values(data["time"], _diff(data), data["v(hold)"], _vdd(), delay)
     if len(held) < 2:
         raise PostError(f"{len(held)} held outputs, two needed")
     matched, orthogonal = held[0], held[1]

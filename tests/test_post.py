@@ -178,3 +178,15 @@ def test_supply_power_sign_and_window(time):
     assert post.supply_power(time, current, 1.2, 0.0) == pytest.approx(3.6e-3, rel=1e-2)
     with pytest.raises(post.PostError):
         post.supply_power(time, current, 1.2, 1.0)
+
+
+def test_settled_value_after_rising_edge(time):
+    diff = time * 1e6
+    hold = square(time, [(20e-9, 40e-9), (60e-9, 80e-9)])
+    assert post.settled_values(time, diff, hold, VDD, 5e-9) == pytest.approx([25e-3, 65e-3],
+                                                                              abs=1e-4)
+    # a window that the run ends inside still counts once the delay is reached
+    hold = square(time, [(20e-9, 40e-9), (90e-9, 101e-9)])
+    assert post.settled_values(time, diff, hold, VDD, 5e-9) == pytest.approx([25e-3, 95e-3],
+                                                                              abs=1e-4)
+    assert len(post.settled_values(time, diff, hold, VDD, 15e-9)) == 1

@@ -20,7 +20,21 @@ the 200 fF ADC load, a StrongARM comparator decides the bit, and a SystemVerilog
 
 ## Results
 
-RESULTS_TABLE
+Figures measured so far, all on the schematic (xschem leaf cells, hand-written levels above
+them, estimated wire loads), from `signoff run signoff/correlator.toml` in a clean clone on
+2026-12-19. Each row names the bench that made it. Nothing here comes from an extracted layout
+or from the real-number model, which do not exist yet; the rows that the specification asks of
+the extracted bank are open in `signoff/pending`.
+
+FIGURES_ROWS
+
+The whole-circuit decks run with a relative tolerance of 1e-3 and a charge tolerance of 1e-12 C.
+On one cell these settings read the charge injected when SE opens 0.65 mV smaller than a 5 ps
+reference on a 200 mV chip, so the gains above are about 0.3% high (see `doc/failures.md`).
+
+## CPU time
+
+CPU_ROWS
 
 ## Getting started
 
@@ -62,4 +76,16 @@ Every whole-circuit bench runs the sequencer under d_cosim, whose outputs reach 
 1.1 ns after the clock edge with 100 ps edges. The inputs arrive through 100 ohm per side with
 200 ps chip edges, VCM through 100 ohm and the clock through 50 ohm with 100 ps edges.
 
-BENCH_TABLE
+| Bench | Figures | Circuit and stimulus | Runs |
+|---|---|---|---|
+| function | correct | whole circuit, four users at +/-50 mV on rows 5, 19, 42 and 60; row 5 decoded, with data +1 then -1 | 3 corners |
+| transfer | gain, linearity_pct, headroom_mv | whole circuit, one user on row 5 at +200, -100, +50 and -200 mV, each output taken at HOLD's falling edge | 3 corners |
+| orthogonal | residual_pct | whole circuit, one user at +200 mV on row 5 (bank A, matched), then on row 37 (bank B, orthogonal) | 8 seeds at tt |
+| supply | error_mv | whole circuit, zero input, 50 mVpp 10 MHz square wave with 100 ps edges on VDRV, one edge on bank A's share edge; worst output over both banks' HOLD windows | 3 corners |
+| power | total_mw | whole circuit with the function stimulus, VDD and VDRV power from chip 0 on, plus the synthesised sequencer's power from OpenSTA with the same activity | tt |
+| noise | input_uv | one bank in hold, the follower and its loads in .noise, plus the kT/C terms of the two switch openings; an estimate | 3 corners |
+| comparator | offset_mv | follower, comparator and loads, slow ramp trip search | 30 seeds at tt |
+| track | settle_error_pct | one cell with its driver slice and the phase generator, strobes 1.1 ns late, a full-scale chip after the opposite one | 3 corners |
+
+The figures of `transfer.headroom_mv` (at least 100 mV) and `track.settle_error_pct` (at most
+0.05%) are the project's own rows. The others are the specification's.

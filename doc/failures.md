@@ -83,6 +83,14 @@ steps further than the print step, so one bank of 64 cells took 3 CPU-seconds a 
 decks now print at 0.5 ns and use a relative tolerance of 1e-3, which halved the iterations of
 the same bank.
 
+**Whole-circuit tolerances shift the injection term.** The whole-circuit decks run with a
+relative tolerance of 1e-3 and a charge tolerance of 1e-12 C, without which one run of 1.14 us
+takes over an hour. On the track bench's cell, those settings give a held sample 0.65 mV closer
+to the input than the fine-step reference (5 ps, relative tolerance 1e-4), which reads the SE
+injection term as -0.78 mV on a 200 mV chip. The settings therefore read the gain about 0.3% high.
+A charge tolerance of 1e-11 C was tried and refused, because the sample after the opposite chip
+and the repeat sample then differed by 0.034%.
+
 **Noise bench operating point.** The held bus has no DC path, so leakage set its operating point
 (0.68 V through 1 Tohm). A 1 Mohm noiseless bench resistor from each follower input to VCM holds
 the bus within 2 mV of VCM, and moves the output noise by less than 0.2% against 10 Mohm.
