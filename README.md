@@ -21,12 +21,34 @@ the 200 fF ADC load, a StrongARM comparator decides the bit, and a SystemVerilog
 ## Results
 
 Figures measured so far, all on the schematic (xschem leaf cells, hand-written levels above
-them, estimated wire loads), from `signoff run signoff/correlator.toml` in a clean clone on
+them, estimated wire loads), from `signoff run signoff/correlator.toml` in a clean clone, started on
 2026-12-19. Each row names the bench that made it. Nothing here comes from an extracted layout
 or from the real-number model, which do not exist yet; the rows that the specification asks of
 the extracted bank are open in `signoff/pending`.
 
-FIGURES_ROWS
+| Row | Specification | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| decisions correct of two, four users at +/-50 mV | 2 | 2 | 2 | 2 | function |
+| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.913 | 0.920 (+0.7%) | 0.904 (-1.1%) | transfer |
+| deviation from a line (% of full scale) | <= 1 | 0.004 | 0.063 | 0.047 | transfer |
+| follower source VSD - VDSAT at +200 mV (mV) | >= 100 (own row) | 287 | 177 | 473 | transfer |
+| orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.43, median 0.08 | | | orthogonal |
+| supply error with VDRV ripple (mV) | <= 0.5 | 0.0000 | 0.0001 | 0.0000 | supply |
+| input-referred noise, estimate (uV rms) | <= 400 | 326 | 302 | 358 | noise |
+| comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.60 | | | comparator |
+| power with the sequencer (mW) | <= 1.5 | 0.874 | | | power |
+| settling of one cell (%) | <= 0.05 (own row) | 0.000005 | 0.0124 | 0.0000002 | track |
+
+The supply bench reads about 0.1 uV because the schematic's two sides are symmetric: the ripple
+moves both held outputs together by about 5 mV, and only mismatch or an unequal layout turns that
+into a differential error. That is why the row counts only on the extracted bank, which is not
+drawn yet. The power is 0.256 mW from VDD and VDRV in the bench and 0.618 mW for the synthesised
+sequencer.
+
+The matched output of the orthogonal bench was 182.6 mV for a 200 mV user (seed 1). The noise
+estimate is the hold-phase .noise of one bank, the follower and its loads divided by the gain,
+added in power to the kT/C of the sampling and reset openings; the follower alone takes
+294 uV of the 326 uV at tt.
 
 The whole-circuit decks run with a relative tolerance of 1e-3 and a charge tolerance of 1e-12 C.
 On one cell these settings read the charge injected when SE opens 0.65 mV smaller than a 5 ps
@@ -34,7 +56,29 @@ reference on a 200 mV chip, so the gains above are about 0.3% high (see `doc/fai
 
 ## CPU time
 
-CPU_ROWS
+CPU time of one run of each bench, measured as the elapsed time of its single-thread ngspice
+run in the CI run above, with eight runs sharing the eight cores:
+
+| Bench | One run (min) | Runs in CI | CPU in CI (min) |
+|---|---|---|---|
+| function | 30.4 at tt (31.2 slow_cold, 30.3 fast_hot) | 3 | 92 |
+| transfer | 67.7 at tt (69.2, 66.5) | 3 | 203 |
+| orthogonal | 37 (to 1.52 us) | 8 | 296 |
+| supply | 32 at tt (32, 31) | 3 | 95 |
+| power | 25 | 1 | 25 |
+| noise | 0.1 to 0.4 | 3 | 1 |
+| comparator | 0.3 | 30 | 9 |
+| track | 0.3 | 3 | 1 |
+
+The whole CI run took 102 minutes on 8 cores (697 CPU-minutes). The function run at tt takes
+30 CPU-minutes, three times the
+10 minutes planned, and all benches together about 700 CPU-minutes against 280. The time
+goes into evaluating the PSP model of the 2,937 transistors (about 9 us a transistor a Newton
+iteration, over 90% of the run) at about 100 time points a chip. The driver slices were cut from
+20 to 12 devices, the print step no longer caps the time step, and the tolerances were eased
+as far as the held values allow (`doc/failures.md`). Since that CI run the orthogonal bench reads
+both outputs eight chips into HOLD and stops at 1.22 us, which cuts its runs by a fifth, and the
+longest benches start first.
 
 ## Getting started
 

@@ -53,4 +53,23 @@ starts at the third rising clock edge after RST_N rises.
 
 ## Figures
 
-FIGURES_TABLE
+Worst value over tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast_hot
+(ff, 1.32 V, 85 C, bcs passives), from `signoff run signoff/correlator.toml` in a clean clone on
+2026-12-19. The README gives each corner's value.
+
+| Figure | Specification | Worst | Source |
+|---|---|---|---|
+| correct decisions, four users at +/-50 mV | 2 of 2 | 2 of 2 | schematic |
+| correlation gain G | >= 0.75, within +/-6% of tt | 0.904 to 0.920 (tt 0.913) | schematic |
+| linearity | <= 1% of full scale | 0.063% | schematic |
+| orthogonal residual, untrimmed, 8 seeds | <= 1% | 0.43% | schematic, mismatch |
+| supply error, 50 mVpp ripple on VDRV | <= 0.5 mV | 0.0001 mV (symmetric schematic) | schematic |
+| input-referred noise | <= 400 uV rms | 358 uV rms | estimate on the schematic |
+| comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.60 mV | schematic, mismatch |
+| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.874 mW at tt | schematic and synthesised netlist |
+| follower source headroom at +200 mV | | 177 mV | schematic |
+| dynamic range | >= 55 dB (stretch) | not measured | needs the model |
+
+The gain figures are about 0.3% high because of the whole-circuit solver tolerances, as
+`doc/failures.md` explains. The sequencer's share of the power comes from Yosys and OpenSTA on the
+kit's typical Liberty with the activity of the same stimulus.

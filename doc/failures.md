@@ -91,6 +91,12 @@ injection term as -0.78 mV on a 200 mV chip. The settings therefore read the gai
 A charge tolerance of 1e-11 C was tried and refused, because the sample after the opposite chip
 and the repeat sample then differed by 0.034%.
 
+**Supply figure taken for a lost unit.** The supply bench read 0.0001 mV at slow_cold, and the
+sign-off tool failed the row as a figure that seems to lack its unit prefix. The figure is right:
+the schematic is symmetric, so the ripple moves both held outputs together (about 5 mV) and the
+difference stays near 0.1 uV. The bench now lists error_mv as printed in mV. The row means
+something only on the extracted bank, which stays open.
+
 **Noise bench operating point.** The held bus has no DC path, so leakage set its operating point
 (0.68 V through 1 Tohm). A 1 Mohm noiseless bench resistor from each follower input to VCM holds
 the bus within 2 mV of VCM, and moves the output noise by less than 0.2% against 10 Mohm.
