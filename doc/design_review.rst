@@ -20,7 +20,7 @@ named as such, and their covering runs stand in ``signoff/pending``.
      - Bank B does not share in symbol 0, so a two-symbol run (1.0 us) makes one decision,
        not two.
      - breaks the decision rows
-     - The whole-circuit benches run to chip 12 of symbol 2 (1.17 us). ROW is loaded at
+     - The whole-circuit benches run to chip 12 of symbol 2 (1.14 us). ROW is loaded at
        reset release.
      - ``function`` bench (rows ``decisions_tt`` and ``decisions``); ``test_sequencer.py``
        checks that bank B stays reset in symbol 0.
@@ -104,8 +104,8 @@ named as such, and their covering runs stand in ``signoff/pending``.
      - breaks the held output for an ADC that samples on HOLD's fall
      - HOLD is high for chips 16 to 61, so the output stays valid for a full chip after HOLD
        falls.
-     - ``transfer`` and ``orthogonal`` take the output at HOLD's falling edge;
-       ``test_sequencer.py`` checks the HOLD window.
+     - ``transfer`` takes every output at HOLD's falling edge, so its gain and linearity
+       rows would move with a disturbed value; ``test_sequencer.py`` checks the HOLD window.
 
 Departures from the plan
 ------------------------
