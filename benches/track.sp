@@ -1,5 +1,6 @@
 Track settling of one sampling cell with its driver slice
 .param tc=7.8125n t0=1n fs=0.1 vcm=0.25
+.include $ROOT/benches/strobe_delay.spice
 
 * supplies and references
 vdrv vdrv 0 {vdrv}
@@ -20,10 +21,10 @@ vinn inn_src 0 pwl(0 {vcm+fs} {t0+2*tc} {vcm+fs} {t0+2*tc+200p} {vcm-fs}
 rinp inp_src inp 100
 rinn inn_src inn 100
 
-* sequencer outputs: strobe low in chips 0, 2 and 4, 1.1 ns after the clock with 100 ps edges
-vstrobe strobe_n 0 pwl(0 {vdd} {t0+1.1n} {vdd} {t0+1.2n} 0 {t0+tc+1.1n} 0 {t0+tc+1.2n} {vdd}
-+ {t0+2*tc+1.1n} {vdd} {t0+2*tc+1.2n} 0 {t0+3*tc+1.1n} 0 {t0+3*tc+1.2n} {vdd}
-+ {t0+4*tc+1.1n} {vdd} {t0+4*tc+1.2n} 0 {t0+5*tc+1.1n} 0 {t0+5*tc+1.2n} {vdd})
+* sequencer outputs: strobe low in chips 0, 2 and 4, seq_delay after the clock with 100 ps edges
+vstrobe strobe_n 0 pwl(0 {vdd} {t0+seq_delay} {vdd} {t0+seq_delay+100p} 0 {t0+tc+seq_delay} 0 {t0+tc+seq_delay+100p} {vdd}
++ {t0+2*tc+seq_delay} {vdd} {t0+2*tc+seq_delay+100p} 0 {t0+3*tc+seq_delay} 0 {t0+3*tc+seq_delay+100p} {vdd}
++ {t0+4*tc+seq_delay} {vdd} {t0+4*tc+seq_delay+100p} 0 {t0+5*tc+seq_delay} 0 {t0+5*tc+seq_delay+100p} {vdd})
 vbank bank 0 0
 vxpi xpi_n 0 {vdd}
 vxni xni_n 0 {vdd}

@@ -36,8 +36,8 @@
 ain [CLK RST_N ROW5 ROW4 ROW3 ROW2 ROW1 ROW0 CMP_Q] [d_clk d_rst_n d_row5 d_row4 d_row3 d_row2 d_row1 d_row0 d_cmp_q] seq_in
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* Outputs leave 1.1 ns after the clock edge, the flow's output budget at its slow corner,
-* so the benches see the latest strobe that the phase generator must tolerate.
+* Outputs leave seq_delay after the clock edge, the flow's output budget at the bench's
+* corner, so the benches see the latest strobe that the phase generator must tolerate.
 aseq [d_clk d_rst_n d_row5 d_row4 d_row3 d_row2 d_row1 d_row0 d_cmp_q] [
 + d_strobe_n63 d_strobe_n62 d_strobe_n61 d_strobe_n60 d_strobe_n59 d_strobe_n58 d_strobe_n57 d_strobe_n56
 + d_strobe_n55 d_strobe_n54 d_strobe_n53 d_strobe_n52 d_strobe_n51 d_strobe_n50 d_strobe_n49 d_strobe_n48
@@ -78,7 +78,7 @@ aseq [d_clk d_rst_n d_row5 d_row4 d_row3 d_row2 d_row1 d_row0 d_cmp_q] [
 + d_zero_a_in d_zero_b_in d_rst_a_in d_rst_b_in d_sel_a_in d_sel_b_in d_cmp_clk_in d_bit
 + d_bit_valid d_hold
 + ] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" delay=1.1n sim_args=["$ROOT/build/rtl/sequencer_cosim"]
+.model seq_rtl d_cosim simulation="ivlng" delay={seq_delay} sim_args=["$ROOT/build/rtl/sequencer_cosim"]
 
 * Standard-cell outputs on VDD with 100 ps edges. One bridge of all 331 outputs crashes
 * ngspice 45, so they are bridged a group at a time.

@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 -120 0 1 {name=l18 lab=VCM}
 C {lab_pin.sym} 20 -150 0 1 {name=l19 lab=VSS}
 T {2u: its junction steadies T when S opens, so B dips less and leaks less during the hold at fast_hot.} 90 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim w=8.1u l=8.1u m="1 mm_ok=1" spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l20 lab=Tp}
-C {lab_pin.sym} 0 30 0 1 {name=l21 lab=Bp}
-T {8.1u x 8.1u gives 100 fF for kT/C and matching. m carries mm_ok=1 so that each capacitor draws its own mismatch.} 90 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 1 {name=l20 lab=Bp}
+C {lab_pin.sym} 0 30 0 1 {name=l21 lab=Tp}
+T {8.1u x 8.1u gives 100 fF for kT/C and matching. m carries mm_ok=1 so that each capacitor draws its own mismatch. B is the top plate: in hold it floats on the bus, and the Metal5 plate T, held at VCM, shields it from the substrate and the lines below.} 90 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MBp w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l22 lab=Bp}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=SE}
@@ -48,8 +48,8 @@ C {lab_pin.sym} 880 -150 0 0 {name=l31 lab=ZERO}
 C {lab_pin.sym} 920 -120 0 1 {name=l32 lab=VCM}
 C {lab_pin.sym} 920 -150 0 1 {name=l33 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Cn model=cap_cmim w=8.1u l=8.1u m="1 mm_ok=1" spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l34 lab=Tn}
-C {lab_pin.sym} 900 30 0 1 {name=l35 lab=Bn}
+C {lab_pin.sym} 900 -30 0 1 {name=l34 lab=Bn}
+C {lab_pin.sym} 900 30 0 1 {name=l35 lab=Tn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MBn w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 120 0 1 {name=l36 lab=Bn}
 C {lab_pin.sym} 880 150 0 0 {name=l37 lab=SE}
