@@ -78,9 +78,9 @@ echo "c_sample $&c_sample" >> noise_bench.txt
 echo "follower_gain $&follower_gain" >> noise_bench.txt
 
 * hold-phase output noise
-* The band runs to 100 GHz because the follower's output pole sits near 1 GHz and a
-* 10 GHz stop would miss 3% of the noise. .noise needs an input source with an AC value,
-* though only the output figure is used.
+* The band runs from 1 kHz to 100 GHz, more than two decades above the follower's output
+* pole (near 0.4 GHz with its own 300 fF and the ADC load). .noise needs an input source
+* with an AC value, though only the output figure is used.
 alter vinp acmag = 1
 noise v(outp, outn) vinp dec 20 1k 100g
 setplot noise2

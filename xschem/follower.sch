@@ -35,6 +35,13 @@ C {lab_pin.sym} 380 300 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 420 270 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 300 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {source, five 15 um fingers (1:5 of MREF): 150 um2 for matching, VDSAT 0.16 V at slow_cold} 460 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=COP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l21 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 800 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {300 fF: with the 200 fF ADC load it narrows the follower's noise band, the largest noise term, and the output still settles within a few ns of share} 860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CON model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 1 {name=l23 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 800 330 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREF w=15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l17 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
