@@ -12,7 +12,7 @@ STIM_BENCHES := function power transfer orthogonal supply
 STIMULI := $(foreach bench,$(STIM_BENCHES),build/stim/$(bench).spice build/stim/$(bench).json)
 CONFIG := signoff/correlator.toml
 
-.PHONY: all setup netlists sequencer stimuli function signoff test clean
+.PHONY: all setup netlists sequencer stimuli function signoff supply_sweep test clean
 
 all: netlists sequencer stimuli
 
@@ -61,6 +61,15 @@ function: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# supply error at eight ripple phases, 12.5 ns apart from the share edge, at typical
+RIPPLE_SHIFTS := 0,1.25e-8,2.5e-8,3.75e-8,5e-8,6.25e-8,7.5e-8,8.75e-8
+supply_sweep: all
+	signoff sim $(CONFIG) supply --corner tt --at ripple_shift=$(RIPPLE_SHIFTS) -j 8 \
+		--out build/sweep/supply
+	$(PYTHON) -m signshare.sweep build/sweep/supply/spec/values.csv supply ripple_shift \
+		--period 1e-7 > build/sweep/supply_sweep.md
+	cat build/sweep/supply_sweep.md
 
 test: all
 	$(PYTHON) -m pytest -q tests
