@@ -30,9 +30,9 @@ named as such, and their covering runs stand in ``signoff/pending``.
        hides it.
      - likely breaks gain and orthogonal
      - PH1E rises 1.5 ns after CLK. Every bench's d_cosim model delays the sequencer outputs
-       by 1.1 ns, the output budget that the flow must meet at its slow corner.
-     - ``track`` bench (strobes 1.1 ns late, own row ``track_settling``); ``function`` and
-       ``transfer`` through ``spice/sequencer.spice``. The flow's output-delay constraint
+       by the strobe budget of its corner (see R12).
+     - ``track`` bench (strobes ``seq_delay`` late, own row ``track_settling``); ``function``
+       and ``transfer`` through ``spice/sequencer.spice``. The flow's output-delay constraint
        comes with the flow, which is not built yet.
    * - R3
      - Charge freezes when SE opens, so a long bottom-plate lag shortens the settling window
@@ -106,6 +106,101 @@ named as such, and their covering runs stand in ``signoff/pending``.
        falls.
      - ``transfer`` takes every output at HOLD's falling edge, so its gain and linearity
        rows would move with a disturbed value; ``test_sequencer.py`` checks the HOLD window.
+
+The first cut was then read as a whole (leaf netlists, levels, benches, sequencer and the
+function waveform at tt), and the plan for the drawn bank was read once more. These findings
+and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - T sat on the MIM's top plate and B on Metal5. In hold B floats on the bus, so the
+       substrate and every line below the capacitor couple into the held charge, in amounts
+       that the layout sets.
+     - risk for supply, orthogonal and linearity on the extracted bank
+     - B is the top plate and T the Metal5 plate, so T (at VCM in hold) shields B. No line
+       that toggles while the bank holds runs under a capacitor.
+     - LVS of the drawn bank in ``signoff/bank.toml`` (terminal order); ``track`` at tt read
+       the same 5.4e-6% before and after the swap, because the schematic's MIM model has
+       no plate parasitic.
+   * - C2
+     - The noise estimate read 358 uV at fast_hot, and extraction lowers G, which raises
+       every input-referred term.
+     - likely breaks noise on the extracted bank
+     - The follower carries 300 fF of its own at each output, which narrows its noise band.
+       Its output pole moves to about 0.4 GHz, still settled within a few ns of share.
+     - ``noise`` bench at every corner (at most 320 uV is the design's margin);
+       ``transfer`` reads settled values at HOLD's fall.
+   * - C3
+     - One function run took 30 CPU-minutes and the first CI 88 to 102 of its 120 minutes,
+       before the extracted bank, the model, the flow and the faults add to it.
+     - breaks landing
+     - Solver settings, breakpoints and reads cut per bench, each compared on every held
+       figure; no row, seed, corner or block reduced.
+     - CPU of every bench and the whole ``.ci/run`` in the README.
+   * - C4
+     - The supply row reads about 0.1 uV on the symmetric schematic, and one run sees one
+       ripple phase only.
+     - the row is not yet measured
+     - The row counts on the extracted bank. ``make supply_sweep`` runs eight ripple phases
+       at tt and names the worst.
+     - ``supply`` bench on the extracted bank; the sweep's recorded table.
+   * - C5
+     - The sequencer's power comes from its synthesised netlist without clock tree or wires.
+     - margin
+     - The power bench takes the routed netlist with its parasitics.
+     - ``power`` bench after the flow, which is not built yet.
+   * - C6
+     - A held sample droops while B sits near 0 V, more at ff, 1.14 V, 85 C, and the loss
+       grows with the hold time, so with the cell's position in the bank.
+     - risk at a crossed corner
+     - Measured at the crossed corner; the cell is mended if the position-dependent loss
+       passes 0.1% of full scale.
+     - ``droop`` bench at the crossed corners (``doc/crossed_corners.md``).
+   * - C7
+     - No sequencer output was timed, and an XN line estimated at 1.25 ns would still move
+       when PH1E opens the window at fast_hot (1.32 ns).
+     - risk of disturbing a sampled cell
+     - The flow constrains the outputs by corner (R12) and must close.
+     - The flow's setup slack, which comes with the flow; ``track`` at every corner.
+   * - R12
+     - At the flow's slow corner a strobe needs about 1.4 ns with the 5% derate, against a
+       1.1 ns budget.
+     - breaks flow_setup
+     - The strobe budget follows the corner: 1.5 ns at slow, 1.1 ns at fast and typical.
+       ``benches/strobe_delay.spice`` sets ``seq_delay`` from the supply, and a crossed
+       corner sets its own.
+     - ``track`` and ``function`` at slow_cold with 1.5 ns strobes; the flow at both
+       corners, which is not built yet.
+   * - R13
+     - Dummy cells with every switch off leave floating plates, and the operating point
+       stalls at slow_cold.
+     - breaks the noise row on the extracted bank
+     - Every dummy node has a DC path to VCM, in the schematic and the layout.
+     - ``noise`` at slow_cold on the extracted bank; the row of ``signoff/bank.toml``.
+   * - R14
+     - The simulation budget left out the faults, the bank's configuration and the build.
+     - breaks landing
+     - The targets hold for the wall time of the whole ``.ci/run``.
+     - CPU table and CI wall time in the README.
+   * - R15
+     - A fault that reverses the sampling order moves the gain by only 0.3 to 1%, which
+       bottom-plate sampling absorbs, so the model row may still pass with it planted.
+     - breaks the faults check
+     - The model's circuit fault swaps eight crossbar words, more than twice the 2% band.
+     - Comes with the model, which is not built yet.
+   * - R16
+     - In a clean clone the routed sequencer does not exist when the power bench starts.
+     - breaks the power row
+     - The flow runs in the build, before ``signoff run``.
+     - Comes with the flow, which is not built yet.
 
 Departures from the plan
 ------------------------

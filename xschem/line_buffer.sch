@@ -19,13 +19,13 @@ C {lab_pin.sym} 20 50 0 1 {name=l9 lab=mid}
 C {lab_pin.sym} -20 80 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 20 110 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 80 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=MP2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=MP2 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 380 -80 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 420 -110 0 1 {name=l15 lab=VPWR}
 C {lab_pin.sym} 420 -80 0 1 {name=l16 lab=VPWR}
-T {2u/4u drives the ZERO line (128 gates and the bank's length, about 0.45 pF) with 0.65 ns edges at tt.} 490 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MN2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u/6u drives the ZERO line (128 gates and the bank's length, about 0.45 pF) to 90% within 1 ns of its input at every corner, crossed ones included.} 490 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MN2 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 380 80 0 0 {name=l18 lab=mid}
 C {lab_pin.sym} 420 110 0 1 {name=l19 lab=VSS}
