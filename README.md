@@ -96,7 +96,8 @@ The project needs the `signoff` command, the sign-off tool installed on the mach
 `signoff run signoff/correlator.toml` on every landing, and only a last line of SIGNOFF PASS is
 signed off. While designing, `signoff sim signoff/correlator.toml BENCH --corner tt` runs one
 bench at one corner. What is not met or not built yet is listed in `signoff/pending`, which every
-run prints.
+run prints. CI also runs `signoff/crossed.toml`, each block's shortest bench at the
+crossed corners (`doc/crossed_corners.md`), which takes about 4 CPU-minutes.
 
 Other tools used as installed: ngspice 45 (with d_cosim and Icarus for the sequencer), xschem,
 Icarus Verilog, Yosys with read_slang, and OpenSTA.
