@@ -2,6 +2,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -12,15 +13,17 @@ STIM_BENCHES := function power transfer orthogonal supply
 STIMULI := $(foreach bench,$(STIM_BENCHES),build/stim/$(bench).spice build/stim/$(bench).json)
 CONFIG := signoff/correlator.toml
 
-.PHONY: all setup netlists sequencer stimuli function signoff supply_sweep test clean
+.PHONY: all setup netlists sequencer stimuli layout layout_png function signoff supply_sweep test clean
 
-all: netlists sequencer stimuli
+all: netlists sequencer stimuli layout
 
 netlists: $(NETLISTS)
 
 sequencer: build/synth/sequencer.v build/rtl/sequencer_cosim
 
 stimuli: $(STIMULI)
+
+layout: build/layout/bank.gds
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -52,6 +55,14 @@ build/synth/sequencer.v: $(SEQUENCER_RTL)
 
 $(STIMULI) &: signshare/benchstim.py signshare/stimulus.py signshare/chips.py
 	$(PYTHON) -m signshare.benchstim --out build/stim
+
+# The drawn bank. Magic reads any .mag left in its folder before drawing a cell of that
+# name, so the folder is emptied first, and a failed script leaves no GDS behind.
+build/layout/bank.gds: layout/bank.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bank.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; rm -f bank.gds; exit 1; }
+	@test -s $@ || { echo "no GDS in $@"; exit 1; }
 
 # main job: the four-user function bench at typical, and a plot of the held outputs
 function: all
