@@ -87,3 +87,9 @@ test: all
 
 clean:
 	rm -rf build
+
+# picture of the drawn bank for the datasheet, not part of all
+layout_png: build/layout/bank.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py \
+		-rd gds=build/layout/bank.gds -rd png=doc/layout.png
+	@test -s doc/layout.png

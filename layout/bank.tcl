@@ -3,7 +3,7 @@
 # kit's magicrc; writes bank.gds there.
 
 # cell geometry (um)
-set half_width 12.8
+set half_width 14.0
 set cell_width [expr {2 * $half_width}]
 set pitch 18.0
 set cells 64
@@ -14,7 +14,8 @@ set device_y 4.2
 set cap_x 2.4
 set cap_y 8.0
 
-# vertical lines of the left half
+# Vertical lines of the left half. BUSP and BUSN sit 3 um apart: at 0.6 um their mutual
+# capacitance was 111 fF, which counts twice against the differential charge.
 set vss_x 0.2
 set zero_x 1.0
 set in_x 1.8
@@ -286,7 +287,8 @@ rect metal4 [expr {$vcm_x - 0.2}] [expr {$bar_y - 0.15}] [expr {$vcm_right_x + 0
 top_stack $vcm_x $bar_y
 rect metal6 [expr {$vcm_x - 0.82}] [expr {$bottom_plate_y - 1.5}] [expr {$vcm_x + 0.82}] $bar_y
 rect metal1 0 [expr {$bottom_plate_y - 0.5}] 0.4 0
-stack 0.25 [expr {$bottom_plate_y - 0.3}] 1 5
+rect metal1 0 [expr {$bottom_plate_y - 0.45}] 1.1 [expr {$bottom_plate_y - 0.15}]
+stack 0.85 [expr {$bottom_plate_y - 0.3}] 1 5
 
 set top_plate_y [expr {$end_y + 7.2}]
 device xdecouple_top cap_cmim $decouple_x $top_plate_y 27.0 27.0 w 25.8 l 25.8
@@ -297,7 +299,8 @@ rect metal4 [expr {$vcm_x - 0.2}] [expr {$bar_y - 0.15}] [expr {$vcm_right_x + 0
 top_stack $vcm_x $bar_y
 rect metal6 [expr {$vcm_x - 0.82}] $bar_y [expr {$vcm_x + 0.82}] [expr {$top_plate_y + 1.5}]
 rect metal1 0 $end_y 0.4 [expr {$top_plate_y + 0.5}]
-stack 0.25 [expr {$top_plate_y + 0.3}] 1 5
+rect metal1 0 [expr {$top_plate_y + 0.15}] 1.1 [expr {$top_plate_y + 0.45}]
+stack 0.85 [expr {$top_plate_y + 0.3}] 1 5
 
 # ports, in the schematic's order
 set port 0
