@@ -321,6 +321,17 @@ foreach {prefix row} {S s SE se XP xp XN xn} {
         text $prefix$i metal4 0.1 [expr {($i + 1) * $pitch + $gate_row($row)}] [incr port]
     }
 }
+# inner nets that benches probe or set with .ic: the buses and the four plates of every
+# cell, named as the flat extraction names them
+text busp metal3 $near_bus_x 10.0
+text busn metal3 $far_bus_x 10.0
+for {set i 0} {$i < $cells} {incr i} {
+    set y [expr {($i + 1) * $pitch}]
+    text xcell${i}_tp metal5 $t_x [expr {$y + 7.5}]
+    text xcell${i}_tn metal5 [expr {$cell_width - $t_x}] [expr {$y + 7.5}]
+    text xcell${i}_bp metal6 $b_x [expr {$y + 6.5}]
+    text xcell${i}_bn metal6 [expr {$cell_width - $b_x}] [expr {$y + 6.5}]
+}
 save bank
 
 gds write bank.gds
