@@ -14,8 +14,9 @@ set device_y 4.2
 set cap_x 2.4
 set cap_y 8.0
 
-# Vertical lines of the left half. BUSP and BUSN sit 3 um apart: at 0.6 um their mutual
-# capacitance was 111 fF, which counts twice against the differential charge.
+# Vertical lines of the left half. BUSP and BUSN sit 3 um apart because at 0.6 um the
+# C-only extraction gave them 111 fF to each other, which counts twice against the
+# differential charge.
 set vss_x 0.2
 set zero_x 1.0
 set in_x 1.8
