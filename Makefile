@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SEQUENCER_RTL := rtl/sequencer.sv
 COSIM_RTL := rtl/sequencer_cosim.sv $(SEQUENCER_RTL)
 STIM_BENCHES := function power transfer orthogonal supply
-STIMULI := $(foreach bench,$(STIM_BENCHES),build/stim/$(bench).spice build/stim/$(bench).json)
+STIMULI := $(foreach bench,$(STIM_BENCHES),build/stim/$(bench).spice build/stim/$(bench).json) build/stim/plates.spice
 CONFIG := signoff/correlator.toml
 
 .PHONY: all setup netlists sequencer stimuli layout layout_png function signoff supply_sweep test clean

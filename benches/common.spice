@@ -1,6 +1,7 @@
 * surroundings of the whole correlator in every whole-circuit bench
 .include $ROOT/spice/correlator.spice
 .include $ROOT/benches/strobe_delay.spice
+.include $ROOT/build/stim/plates.spice
 
 xdut vdd 0 vdrv inp inn vcm ibias clk rst_n row5 row4 row3 row2 row1 row0
 + outp outn bit bit_valid hold correlator

@@ -1,6 +1,8 @@
 Strobe against PH1E: one sampling cell with its driver slice and the phase generator
 .param tc=7.8125n t0=1n fs=0.1 vcm=0.25
 .include $ROOT/benches/strobe_delay.spice
+* The drawn bank hides the sample cell from the cell list, so its schematic comes in here.
+.include $ROOT/build/xschem/sample_cell.spice
 
 * supplies and references
 vdrv vdrv 0 {vdrv}

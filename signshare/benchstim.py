@@ -1,7 +1,7 @@
 """Stimulus of each whole-circuit bench: SPICE sources to include, and what the bench expects.
 
 `python3 -m signshare.benchstim --out build/stim` writes NAME.spice and NAME.json for every
-bench in BENCHES. The timing matches benches/common.spice: CLK first crosses mid-supply at
+bench in BENCHES, and plates.spice with the banks' initial plate voltages. The timing matches benches/common.spice: CLK first crosses mid-supply at
 2.05 ns, and RST_N rises at 6 ns, so chip 0 starts at the third rising edge after it.
 """
 
@@ -76,8 +76,9 @@ def spice_text(bench, start, points):
         level = "{vdd}" if (bench.row >> bit) & 1 else "0"
         lines.append(f"vrow{bit} row{bit} 0 {level}")
     if bench.ripple:
-        delay = share_edge(start) % RIPPLE_PERIOD
-        lines.append(f".param ripple_delay={delay:.6e}")
+        # the deck's own sequencer delay follows the corner, so it is added there
+        delay = (share_edge(start) - SEQUENCER_DELAY) % RIPPLE_PERIOD
+        lines.append(f".param ripple_delay={{{delay:.6e}+seq_delay}}")
     return "\n".join(lines) + "\n"
 
 
@@ -113,6 +114,21 @@ def write_bench(bench, folder):
         json.dumps(expectations(bench, values, start), indent=1) + "\n")
 
 
+def plate_text(banks=("a", "b"), cells=chips.CHIPS_PER_SYMBOL):
+    """Initial conditions of every capacitor plate of both banks, at VCM.
+
+    With every switch open the plates float, and the whole-circuit benches start without an
+    operating point, so each plate starts at VCM as it would after a reset.
+    """
+    lines = ["* plates of both banks at VCM, written by signshare.benchstim"]
+    for bank in banks:
+        for cell in range(cells):
+            nodes = " ".join(f"v(xdut.xbank_{bank}.xcell{cell}_{plate})={stimulus.COMMON_MODE:g}"
+                             for plate in ("tp", "tn", "bp", "bn"))
+            lines.append(f".ic {nodes}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="python3 -m signshare.benchstim")
     arguments.add_argument("--out", required=True, help="output folder")
@@ -128,6 +144,8 @@ def main(argv=None):
     try:
         for name in names:
             write_bench(known[name], options.out)
+        Path(options.out).mkdir(parents=True, exist_ok=True)
+        (Path(options.out) / "plates.spice").write_text(plate_text())
     except ValueError as error:
         print(f"benchstim: {error}", file=sys.stderr)
         return 2

@@ -19,11 +19,14 @@ def test_share_edge_of_symbol_one():
 def test_ripple_edge_lands_on_share_edge(tmp_path):
     benchstim.write_bench(next(b for b in benchstim.BENCHES if b.name == "supply"), tmp_path)
     text = (tmp_path / "supply.spice").read_text()
-    delay = float(text.split("ripple_delay=")[1].split()[0])
+    expression = text.split("ripple_delay={")[1].split("}")[0]
+    assert expression.endswith("+seq_delay")
+    # at 1.1 ns of sequencer delay the edge falls on the share edge
+    delay = float(expression.split("+")[0]) + 1.1e-9
     share = json.loads((tmp_path / "supply.json").read_text())["share_edge_s"]
     # edges every half period of 100 ns, starting at the delay
     assert (share - delay) % 50e-9 == pytest.approx(0.0, abs=1e-15)
-    assert 0 <= delay < 100e-9
+    assert 0 <= delay - 1.1e-9 < 100e-9
 
 
 def test_function_bench_expects_both_bits(tmp_path):
@@ -64,3 +67,16 @@ def test_input_at_mid_chip_follows_code(tmp_path):
 
 def test_unknown_bench_is_refused(tmp_path):
     assert benchstim.main(["--out", str(tmp_path), "--bench", "nonsense"]) == 2
+
+
+def test_plates_start_at_vcm_in_both_banks():
+    lines = benchstim.plate_text().splitlines()
+    assert len(lines) == 1 + 2 * 64
+    assert lines[1] == (".ic v(xdut.xbank_a.xcell0_tp)=0.25 v(xdut.xbank_a.xcell0_tn)=0.25"
+                        " v(xdut.xbank_a.xcell0_bp)=0.25 v(xdut.xbank_a.xcell0_bn)=0.25")
+    assert lines[-1].startswith(".ic v(xdut.xbank_b.xcell63_tp)=0.25")
+
+
+def test_main_writes_the_plates(tmp_path):
+    assert benchstim.main(["--out", str(tmp_path), "--bench", "function"]) == 0
+    assert (tmp_path / "plates.spice").read_text().count(".ic ") == 128
