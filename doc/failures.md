@@ -43,8 +43,16 @@ with a repeat of the same chip, which leaves only settling and memory.
 
 **Hold leakage at fast_hot.** When S opens, MS's charge pushes T and B down together, and B ended
 near 0 V, where MB and the crossbar leak. A held sample lost 2.3 mV (1.15%) over 62 chips at
-fast_hot. A 2 um zero switch and a slow S fall bring it to 0.66 mV (0.33%). Two 20 fF
-capacitors from T to VSS would bring it to 0.02 mV; they change the cell and are not in this cut.
+fast_hot. A 2 um zero switch and a slow S fall brought it to 0.66 mV (0.33%) in the first cut.
+
+**Held-sample loss grew with the cell's position.** The droop bench, one cell held for 4 and
+for 67 chips as cells 63 and 0 are, read a position-dependent loss of 0.689% of full scale at
+fast_hot and 0.647% at ff, 1.14 V, 85 C, against the 0.1% that review finding C6 allows. T and
+B float together after S opens and sank 0.1 to 0.15 V into the range where the switches leak.
+A 20 fF MIM capacitor from each T to VSS now steadies T, and the loss is 0.045% at fast_hot
+(`signoff sim signoff/correlator.toml droop --corner fast_hot`). The tracking cell sees 120 fF
+instead of 100 fF, so the settling error at slow_cold doubled to about 0.024%, half its row.
+A 10 fF pair read 0.102% and was not taken.
 
 **Operating point fails at slow_cold.** With every switch off the capacitor nodes float, and the
 operating point stalls at 0 C and below. The bank and the track bench set those nodes to VCM
@@ -100,3 +108,29 @@ something only on the extracted bank, which stays open.
 **Noise bench operating point.** The held bus has no DC path, so leakage set its operating point
 (0.68 V through 1 Tohm). A 1 Mohm noiseless bench resistor from each follower input to VCM holds
 the bus within 2 mV of VCM, and moves the output noise by less than 0.2% against 10 Mohm.
+
+## Crossed corners
+
+**ZERO line slow at the crossed corners.** The line buffer's 4 um / 2 um output stage took 1.00
+to 1.11 ns to bring one bank's ZERO line to 90% at the crossed corners and 1.34 ns at slow_cold,
+against the 1 ns that the project's own row allows. The output stage is now 6 um / 3 um, which
+gives 0.74 to 0.81 ns at the crossed corners (`signoff run signoff/crossed.toml`).
+
+**Strobe later than PH1E at ss, 1.32 V, -40 C.** The phase generator's rppd delay shrinks with
+the supply, so PH1E rises 1.47 ns after CLK, while the strobe keeps the 1.5 ns budget of the slow
+corner at 1.14 V. The gate lines glitch to 44 mV and the held sample does not move. A 31 um rppd
+fixes the margin (+0.101 ns) but shortens the SE window at slow_cold, and with the 20 fF T
+capacitors the track error there would reach 0.0385%. It is not taken: the sequencer's real
+delay at that corner comes with the flow, and the row stays open until then.
+
+## Noise
+
+**Noise estimate too close to its limit for the extracted bank.** The estimate read 358 uV at
+fast_hot on the schematic, 294 of the 326 uV at tt from the follower's output noise into the
+200 fF ADC load, and extraction lowers the share ratio and so raises every input-referred term
+(344 uV at tt on a first extraction without the change below). The follower now carries 300 fF
+of its own at each output, which narrows its noise band: 230, 209 and 257 uV at tt, slow_cold
+and fast_hot on the schematic (`signoff sim signoff/correlator.toml noise`). The output still
+settles within 0.3% of its held value 10 ns after share at slow_cold, 90 ns before HOLD
+(function bench, schematic).
+
