@@ -5,7 +5,7 @@
 # cell geometry (um)
 set half_width 14.0
 set cell_width [expr {2 * $half_width}]
-set pitch 18.0
+set pitch 22.5
 set cells 64
 
 # gate rows, device row and capacitor
@@ -196,6 +196,19 @@ set t_y 7.0
 rect metal2 [expr {$t_x - 0.1}] [expr {$device_y + 2.0}] [expr {$t_x + 0.1}] $t_y
 stack $t_x $t_y 2 5
 rect metal5 [expr {$t_x - 0.35}] [expr {$t_y - 0.4}] [expr {$t_x + 0.35}] $cap_y
+
+# T capacitor above Cs: T is its top plate, VSS its Metal5 plate. Its TopMetal1 keeps
+# 1.64 um from B's, and it sits over the VCM line only.
+set ct_x $cap_x
+set ct_y [expr {$cap_y + 9.6}]
+device ct cap_cmim $ct_x $ct_y 4.8 4.8 w 3.6 l 3.6
+set tab_x 9.5
+set tab_y [expr {$ct_y + 1.9}]
+rect metal5 [expr {$tab_x - 0.6}] [expr {$cap_y + 9.2}] [expr {$tab_x + 0.6}] [expr {$tab_y + 0.6}]
+square via5 $tab_x $tab_y 0.31
+rect metal6 [expr {$ct_x + 3.9}] [expr {$tab_y - 0.82}] [expr {$tab_x + 0.82}] [expr {$tab_y + 0.82}]
+rect metal5 0 [expr {$tab_y - 0.25}] [expr {$ct_x + 0.1}] [expr {$tab_y + 0.25}]
+stack 0.25 $tab_y 1 5
 save half
 
 # ---------------------------------------------------------------------------

@@ -7,10 +7,12 @@
 XMSp INP VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMZp VCM VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCp VCM VCM cap_cmim w=8.1u l=8.1u m=1
+XCTp VCM VSS cap_cmim w=3.6u l=3.6u m=1
 XMBp VCM VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMSn INN VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMZn VCM VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCn VCM VCM cap_cmim w=8.1u l=8.1u m=1
+XCTn VCM VSS cap_cmim w=3.6u l=3.6u m=1
 XMBn VCM VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMX1 VCM VSS BUSN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMX2 VCM VSS BUSP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
