@@ -134,3 +134,16 @@ and fast_hot on the schematic (`signoff sim signoff/correlator.toml noise`). The
 settles within 0.3% of its held value 10 ns after share at slow_cold, 90 ns before HOLD
 (function bench, schematic).
 
+## Bank layout
+
+The share_ratio row of signoff/bank.toml asks r >= 0.88 of the extracted bank at every corner.
+Each attempt below was measured with `signoff run signoff/bank.toml -j 2` on the extracted layout.
+The bank with the T capacitors drawn (22.5 um pitch, far-bus stubs 0.6 um apart) gave r of
+0.8739 at tt, 0.8839 at slow_cold and 0.8614 at fast_hot, with bank.wiring_fF at 4077 and 72 fF
+between BUSP and BUSN.
+
+**Attempt 1, far-bus stubs apart.** The two far-bus stubs ran side by side on Metal2, 0.6 um
+apart, over the 3.8 um between the buses. The BUSN stub now runs at 5.8 um and the BUSP stub at
+7.6 um. The extraction gave 49 fF between the buses instead of 72 fF, and r rose to 0.8791 at
+tt, 0.8888 at slow_cold and 0.8670 at fast_hot (bank.wiring_fF 4055). It helped, but tt and
+fast_hot still miss.
