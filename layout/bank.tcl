@@ -215,9 +215,13 @@ save half
 # ---------------------------------------------------------------------------
 # the two halves and the far-bus stubs, which cross the near bus on Metal2
 proc halves {} {
-    global half_width cell_width xfar_x near_bus_x far_bus_x stub_left_y stub_right_y
+    global half_width cell_width xfar_x near_bus_x far_bus_x stub_left_y stub_right_y pitch
     place half left 0 0
     place half right $half_width 0 h
+
+    # VSS shield between the buses, tied to the VSS strip of every cell
+    rect metal3 [expr {$half_width - 0.1}] 0 [expr {$half_width + 0.1}] $pitch
+    stack $half_width 0.45 1 3
     set right_x [expr {$cell_width - $xfar_x - 0.255}]
     rect metal2 [expr {$xfar_x + 0.155}] [expr {$stub_left_y - 0.15}] [expr {$far_bus_x + 0.2}] [expr {$stub_left_y + 0.15}]
     stack $far_bus_x $stub_left_y 2 3

@@ -147,3 +147,9 @@ apart, over the 3.8 um between the buses. The BUSN stub now runs at 5.8 um and t
 7.6 um. The extraction gave 49 fF between the buses instead of 72 fF, and r rose to 0.8791 at
 tt, 0.8888 at slow_cold and 0.8670 at fast_hot (bank.wiring_fF 4055). It helped, but tt and
 fast_hot still miss.
+
+**Attempt 2, VSS shield between the buses.** A 0.2 um Metal3 line at the middle of the cell,
+tied to the VSS strip of every cell, runs between BUSP and BUSN. The extraction gave 30 fF
+between the buses instead of 49 fF, but each bus gained 35 fF to VSS, so r rose by only 0.0005 to
+0.8796 at tt, 0.8893 at slow_cold and 0.8675 at fast_hot (bank.wiring_fF 4114). The shield is
+kept.
