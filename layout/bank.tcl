@@ -187,10 +187,14 @@ rect metal2 [expr {$xfar_x + 0.155}] [expr {$device_y + 0.6}] [expr {$xfar_x + 0
 
 # sampling capacitor: B is the top plate (TopMetal1), T is Metal5
 device cs cap_cmim $cap_x $cap_y 9.3 9.3 w 8.1 l 8.1
+# B rises on a narrow Metal4 line and meets TopMetal1 just under Cs, which keeps the
+# 1.64 um TopMetal1 strap short
 set b_x [expr {($xfar_x + $xnear_x) / 2}]
-top_stack $b_x $low
+set b_y 7.0
 stack $b_x $low 3 4
-rect metal6 [expr {$b_x - 0.82}] $low [expr {$b_x + 0.82}] [expr {$cap_y + 1.5}]
+rect metal4 [expr {$b_x - 0.1}] $low [expr {$b_x + 0.1}] $b_y
+top_stack $b_x $b_y
+rect metal6 [expr {$b_x - 0.82}] $b_y [expr {$b_x + 0.82}] [expr {$cap_y + 1.5}]
 
 set t_x [expr {$mz_x - 0.255}]
 set t_y 7.0

@@ -153,3 +153,9 @@ tied to the VSS strip of every cell, runs between BUSP and BUSN. The extraction 
 between the buses instead of 49 fF, but each bus gained 35 fF to VSS, so r rose by only 0.0005 to
 0.8796 at tt, 0.8893 at slow_cold and 0.8675 at fast_hot (bank.wiring_fF 4114). The shield is
 kept.
+
+**Attempt 3, shorter B strap.** B rose to TopMetal1 next to the crossbar switches and ran up to
+Cs on a 1.64 um TopMetal1 strap, over the BUSN stub. B now rises on a 0.2 um Metal4 line and meets
+TopMetal1 at 7.0 um, just under Cs. B's wiring fell only from 4.3 to 4.2 fF, but r rose to
+0.8813 at tt, 0.8908 at slow_cold and 0.8694 at fast_hot (bank.wiring_fF 4110). It helped, and tt
+now passes. fast_hot still misses by 0.011, which the three attempts leave open.
