@@ -12,10 +12,10 @@ vin zero_in 0 pulse(0 {vdd} {t0} 100p 100p {tc-100p} {4*tc})
 xbuffer zero_in zero vdrv vss line_buffer
 
 * load: the gates of the 128 zero switches with their channels at VCM, as in hold, and
-* 700 um of line at 0.2 fF/um. The switches are a load only, so one instance with m
+* the drawn bank's 1550 um of line at 0.2 fF/um. The switches are a load only, so one instance with m
 * stands for all of them.
 xswitches vcm zero vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=128
-cwire zero 0 140f
+cwire zero 0 310f
 
 .tran 5p {t0+2*tc}
 .options method=gear reltol=1e-4

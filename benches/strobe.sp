@@ -35,16 +35,16 @@ xslice strobe_n ph1e_a_n ph1_a_n xpi_n xni_n s se xp xn vdrv vss driver_slice
 xcell inp inn vcm vcm vcm s se xp xn zero vss sample_cell
 
 * estimated loads, as in the track bench
-cph1e_a ph1e_a_n 0 266f
-cph1_a ph1_a_n 0 298f
-cph1e_b ph1e_b_n 0 268f
-cph1_b ph1_b_n 0 300f
+cph1e_a ph1e_a_n 0 436f
+cph1_a ph1_a_n 0 468f
+cph1e_b ph1e_b_n 0 438f
+cph1_b ph1_b_n 0 470f
 cs s 0 6f
 cse se 0 6f
 cxp xp 0 6f
 cxn xn 0 6f
-cinp inp 0 540f
-cinn inn 0 540f
+cinp inp 0 861f
+cinn inn 0 861f
 
 .tran 5p {t0+3*tc}
 .options method=gear reltol=1e-4

@@ -38,20 +38,20 @@ xslice strobe_n ph1e_a_n ph1_a_n xpi_n xni_n s se xp xn vdrv vss driver_slice
 xcell inp inn vcm vcm vcm s se xp xn zero vss sample_cell
 
 * estimated loads
-* phase lines: 700 um of bank height at 0.2 fF/um, and 63 more slice inputs on bank A
+* phase lines: the drawn bank's 1550 um at 0.2 fF/um, and 63 more slice inputs on bank A
 * or 64 on bank B, at 2.0 fF on PH1E_N and 2.5 fF on PH1_N
-cph1e_a ph1e_a_n 0 266f
-cph1_a ph1_a_n 0 298f
-cph1e_b ph1e_b_n 0 268f
-cph1_b ph1_b_n 0 300f
+cph1e_a ph1e_a_n 0 436f
+cph1_a ph1_a_n 0 468f
+cph1e_b ph1e_b_n 0 438f
+cph1_b ph1_b_n 0 470f
 * cell gate lines: 30 um across the cell at 0.2 fF/um
 cs s 0 6f
 cse se 0 6f
 cxp xp 0 6f
 cxn xn 0 6f
-* input lines: 127 more cells at 1.9 fF and 1.5 mm over both banks at 0.2 fF/um
-cinp inp 0 540f
-cinn inn 0 540f
+* input lines: 127 more cells at 1.9 fF and 3.1 mm over both drawn banks at 0.2 fF/um
+cinp inp 0 861f
+cinn inn 0 861f
 
 .tran 5p {t0+4*tc+6n}
 .options method=gear reltol=1e-4

@@ -77,11 +77,11 @@
 * phase generator
 xphase CLK BANK PH1E_A_N PH1_A_N PH1E_B_N PH1_B_N VDRV VSS phase_gen
 
-* phase lines run the length of each driver column, about 700 um at 0.2 fF/um
-cwire_ph1e_a PH1E_A_N VSS 140f
-cwire_ph1_a PH1_A_N VSS 140f
-cwire_ph1e_b PH1E_B_N VSS 140f
-cwire_ph1_b PH1_B_N VSS 140f
+* phase lines run the length of each driver column, the drawn bank's 1550 um, at 0.2 fF/um
+cwire_ph1e_a PH1E_A_N VSS 310f
+cwire_ph1_a PH1_A_N VSS 310f
+cwire_ph1e_b PH1E_B_N VSS 310f
+cwire_ph1_b PH1_B_N VSS 310f
 
 * bank A slices
 xslice_a0 STROBE_N0 PH1E_A_N PH1_A_N XPI_A_N0 XNI_A_N0 S_A0 SE_A0 XP_A0 XN_A0 VDRV VSS driver_slice
