@@ -12,6 +12,7 @@ vvdrv vdrv 0 {vdrv}
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata orthogonal.dat v(outp) v(outn) v(hold)
 .endc
 .end

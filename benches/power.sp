@@ -12,6 +12,7 @@ vvdrv vdrv 0 {vdrv}
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata power.dat i(vvdd) i(vvdrv) v(bit_valid)
 .endc
 .end

@@ -15,6 +15,7 @@ vvdrv vdrv 0 pulse({vdrv-0.025} {vdrv+0.025} {ripple_delay+ripple_shift} 100p 10
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata supply.dat v(outp) v(outn) v(hold)
 .endc
 .end

@@ -13,6 +13,7 @@ vvdrv vdrv 0 {vdrv}
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let vdsat_p = abs(@n.xdut.xfollower.xmcp.nsg13_lv_pmos[vdss])
 let vdsat_n = abs(@n.xdut.xfollower.xmcn.nsg13_lv_pmos[vdss])
 wrdata transfer.dat v(outp) v(outn) v(hold) v(vdd) vdsat_p vdsat_n
