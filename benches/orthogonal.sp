@@ -5,7 +5,9 @@ signsharecorrelator orthogonal: one user at +/-200 mV, matched in bank A, then o
 vvdrv vdrv 0 {vdrv}
 
 .save v(outp) v(outn) v(hold)
-.options reltol=1e-3 chgtol=1e-12 klu
+* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit. We set
+* it back to 3, which moved the function bench's held output by 0.003% at tt (7 moved it by 0.2%).
+.options reltol=1e-3 chgtol=1e-12 klu xtrtol=3
 .tran 0.5n 1.22u uic
 
 .control

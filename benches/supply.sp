@@ -8,7 +8,9 @@ signsharecorrelator supply: zero input, 50 mVpp 10 MHz square ripple on VDRV wit
 vvdrv vdrv 0 pulse({vdrv-0.025} {vdrv+0.025} {ripple_delay+ripple_shift} 100p 100p 49.9n 100n)
 
 .save v(outp) v(outn) v(hold)
-.options reltol=1e-3 chgtol=1e-12 klu
+* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit. We set
+* it back to 3, which moved the function bench's held output by 0.003% at tt (7 moved it by 0.2%).
+.options reltol=1e-3 chgtol=1e-12 klu xtrtol=3
 .tran 0.5n 1.52u uic
 
 .control
