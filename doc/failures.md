@@ -159,3 +159,14 @@ Cs on a 1.64 um TopMetal1 strap, over the BUSN stub. B now rises on a 0.2 um Met
 TopMetal1 at 7.0 um, just under Cs. B's wiring fell only from 4.3 to 4.2 fF, but r rose to
 0.8813 at tt, 0.8908 at slow_cold and 0.8694 at fast_hot (bank.wiring_fF 4110). It helped, and tt
 now passes. fast_hot still misses by 0.011, which the three attempts leave open.
+**Time-step tolerance of 7.** The sequencer's XSPICE parts make ngspice cut trtol to 1 for the
+whole circuit, and `.options xtrtol=N` sets it back. On the first cut the function bench at tt
+(schematic) took 8,714 time points with the cut, 7,106 with xtrtol=3 and 6,515 with xtrtol=7.
+At 7 the held output read 45.7675 mV against 45.6768 mV, 0.2% high, far beyond the 0.02% we
+allow a solver setting to move a held output. The benches use xtrtol=3, which moved it by
+0.0025% in the current design's run.
+
+**Trapezoidal integration moved the held output.** The function bench at tt (schematic, with
+xtrtol=3) was run with `method=trap` in place of Gear. It took 6,536 accepted and 273 rejected
+time points against 7,102 and 589, and 17.8 CPU-minutes against 21.6, but the held output read
+45.7805 mV against 45.6770 mV, 0.22% high. The benches stay on Gear.
