@@ -8,9 +8,9 @@ vvdrv vdrv 0 {vdrv}
 * The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit. We set
 * it back to 3, which moved the function bench's held output by 0.003% at tt (7 moved it by 0.2%).
 .options reltol=1e-3 chgtol=1e-12 klu xtrtol=3
-* Without a fourth argument the 0.5 ns print step also caps the time step. A 2 ns cap lets
-* the quiet part of each chip pass in fewer steps.
-.tran 0.5n 1.22u 0 2n uic
+* The time step stays capped at the 0.5 ns print step. A 2 ns cap moved the transfer
+* bench's held outputs by up to 0.024% at tt.
+.tran 0.5n 1.22u uic
 
 .control
 set wr_singlescale
