@@ -170,3 +170,18 @@ allow a solver setting to move a held output. The benches use xtrtol=3, which mo
 xtrtol=3) was run with `method=trap` in place of Gear. It took 6,536 accepted and 273 rejected
 time points against 7,102 and 589, and 17.8 CPU-minutes against 21.6, but the held output read
 45.7805 mV against 45.6770 mV, 0.22% high. The benches stay on Gear.
+
+**Time-step tolerance of 5.** With the time step capped at 2 ns, the function bench at tt
+(schematic) was run with xtrtol=5. It took 6,200 accepted time points against 6,509 with
+xtrtol=3 and 17.1 CPU-minutes against 19.2, but the held output read 45.7746 mV against
+45.6746 mV, 0.22% high. The benches keep xtrtol=3.
+
+**A 2 ns step cap moved the transfer bench's outputs.** Without a fourth argument to `.tran` the
+0.5 ns print step caps the time step, and a diagnostic run showed steps of exactly 0.5 ns
+between the clock edges. A 2 ns cap cut the function bench at tt (schematic, xtrtol=3) from
+7,102 to 6,509 accepted time points and from 21.6 to 19.2 CPU-minutes, with the held output
+within 0.006%, and the power figure moved from 0.8735 to 0.8725 mW. On the transfer bench at tt
+it cut 44.6 to 40.1 CPU-minutes, but the four held outputs moved by -0.019%, -0.023%, -0.012%
+and -0.005% against the xtrtol=3 run (182.693 to 182.659 mV on the +200 mV symbol), at or past
+the 0.02% we allow. The transfer, orthogonal and supply benches, which hold outputs of up to
+200 mV, keep the 0.5 ns cap. The function and power benches use 2 ns.
