@@ -129,15 +129,17 @@ and their fixes follow.
        that toggles while the bank holds runs under a capacitor.
      - LVS of the drawn bank in ``signoff/bank.toml`` (terminal order); ``track`` at tt read
        the same 5.4e-6% before and after the swap, because the schematic's MIM model has
-       no plate parasitic.
+       no plate parasitic. ``transfer`` was not rerun on the swap alone; on the extracted bank
+       it reads a gain of 0.878 at tt against 0.913 on the first cut's schematic.
    * - C2
      - The noise estimate read 358 uV at fast_hot, and extraction lowers G, which raises
        every input-referred term.
      - likely breaks noise on the extracted bank
      - The follower carries 300 fF of its own at each output, which narrows its noise band.
        Its output pole moves to about 0.4 GHz, still settled within a few ns of share.
-     - ``noise`` bench at every corner (at most 320 uV is the design's margin);
-       ``transfer`` reads settled values at HOLD's fall.
+     - ``noise`` bench at every corner on the extracted bank: 242, 219 and 271 uV at tt,
+       slow_cold and fast_hot; ``signoff/crossed.toml`` holds 320 uV as its own row. The
+       function run at slow_cold (schematic) settled within 0.3% 10 ns after share.
    * - C3
      - One function run took 30 CPU-minutes and the first CI 88 to 102 of its 120 minutes,
        before the extracted bank, the model, the flow and the faults add to it.
@@ -163,7 +165,9 @@ and their fixes follow.
      - risk at a crossed corner
      - Measured at the crossed corner; the cell is mended if the position-dependent loss
        passes 0.1% of full scale.
-     - ``droop`` bench at the crossed corners (``doc/crossed_corners.md``).
+     - ``droop`` bench, an own row at every corner and at ff, 1.14 V, 85 C: 0.689% at
+       fast_hot before the fix, 0.044% after. The fix is two 20 fF capacitors from T to VSS
+       in every cell (``doc/crossed_corners.md``).
    * - C7
      - No sequencer output was timed, and an XN line estimated at 1.25 ns would still move
        when PH1E opens the window at fast_hot (1.32 ns).
@@ -177,14 +181,15 @@ and their fixes follow.
      - The strobe budget follows the corner: 1.5 ns at slow, 1.1 ns at fast and typical.
        ``benches/strobe_delay.spice`` sets ``seq_delay`` from the supply, and a crossed
        corner sets its own.
-     - ``track`` and ``function`` at slow_cold with 1.5 ns strobes; the flow at both
-       corners, which is not built yet.
+     - ``track`` (0.028%) and ``function`` (2 of 2) at slow_cold with 1.5 ns strobes; the
+       ``strobe`` row at every corner; the flow at both corners, which is not built yet.
    * - R13
      - Dummy cells with every switch off leave floating plates, and the operating point
        stalls at slow_cold.
      - breaks the noise row on the extracted bank
      - Every dummy node has a DC path to VCM, in the schematic and the layout.
-     - ``noise`` at slow_cold on the extracted bank; the row of ``signoff/bank.toml``.
+     - ``noise`` at slow_cold on the extracted bank (the operating point holds, 219 uV);
+       the share-ratio row of ``signoff/bank.toml`` at every corner.
    * - R14
      - The simulation budget left out the faults, the bank's configuration and the build.
      - breaks landing

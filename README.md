@@ -20,106 +20,164 @@ the 200 fF ADC load, a StrongARM comparator decides the bit, and a SystemVerilog
 
 ## Results
 
-Figures measured so far, all on the schematic (xschem leaf cells, hand-written levels above
-them, estimated wire loads), from `signoff run signoff/correlator.toml` in a clean clone, started on
-2026-12-19. Each row names the bench that made it. Nothing here comes from an extracted layout
-or from the real-number model, which do not exist yet; the rows that the specification asks of
-the extracted bank are open in `signoff/pending`.
+Every figure below comes from one run, `bash .ci/run` in a clean clone with empty HOME, started
+on 2026-12-20 at 13:07 (commit d26d018), which ran `signoff run` on `signoff/correlator.toml`,
+`signoff/bank.toml` and `signoff/crossed.toml`. In the whole-circuit benches (function,
+transfer, orthogonal, supply, power) and the noise bench, both banks are the drawn bank's
+C-only extraction and every other block is its schematic with estimated wire loads; the table
+marks these "extracted bank". The block benches (comparator, track, strobe, droop, line) use
+schematics only. Nothing comes from the real-number model, which is not built yet. signoff's
+own tables call every row "schematic" because the blocks beside the bank stay schematic.
 
-| Row | Specification | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| decisions correct of two, four users at +/-50 mV | 2 | 2 | 2 | 2 | function |
-| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.913 | 0.920 (+0.7%) | 0.904 (-1.1%) | transfer |
-| deviation from a line (% of full scale) | <= 1 | 0.004 | 0.063 | 0.047 | transfer |
-| follower source VSD - VDSAT at +200 mV (mV) | >= 100 (own row) | 287 | 177 | 473 | transfer |
-| orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.43, median 0.08 | | | orthogonal |
-| supply error with VDRV ripple (mV) | <= 0.5 | 0.0000 | 0.0001 | 0.0000 | supply |
-| input-referred noise, estimate (uV rms) | <= 400 | 326 | 302 | 358 | noise |
-| comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.60 | | | comparator |
-| power with the sequencer (mW) | <= 1.5 | 0.874 | | | power |
-| settling of one cell (%) | <= 0.05 (own row) | 0.000005 | 0.0124 | 0.0000002 | track |
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| decisions correct of two, four users at +/-50 mV | 2 | 2 | 2 | 2 | function | extracted bank |
+| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.878 | 0.880 (+0.2%) | 0.866 (-1.3%) | transfer | extracted bank |
+| deviation from a line (% of full scale) | <= 1 | 0.036 | 0.422 | 0.041 | transfer | extracted bank |
+| follower source VSD - VDSAT at +200 mV (mV) | >= 100 (own) | 288 | 177 | 472 | transfer | extracted bank |
+| orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.23, median 0.11 | | | orthogonal | extracted bank, mismatch |
+| supply error with VDRV ripple (mV) | <= 0.5 | 0.100 | 0.084 | 0.123 | supply | extracted bank |
+| input-referred noise, estimate (uV rms) | <= 400 | 242 | 219 | 271 | noise | extracted bank |
+| comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.62 | | | comparator | schematic, mismatch |
+| power with the sequencer (mW) | <= 1.5 | 0.937 | | | power | extracted bank |
+| settling of one cell (%) | <= 0.05 (own) | 0.00004 | 0.0284 | 0.000002 | track | schematic |
+| strobe margin before PH1E (ns) | >= 0 (own) | 0.426 | 0.342 | 0.255 | strobe | schematic |
+| held-sample loss, cell 0 less cell 63 (% of full scale) | <= 0.1 (own) | 0.0003 | 0 | 0.044 | droop | schematic |
+| ZERO line to 90% (ns) | <= 1 (own) | 0.657 | 0.804 | 0.501 | line | schematic |
+| bank's share ratio r (V/V) | >= 0.88 (own) | 0.881 | 0.891 | **0.869** | bank_ratio | extracted bank |
+| extracted gain, stretch (V/V) | >= 0.9 | 0.878 | 0.880 | 0.866 | transfer | extracted bank |
 
-The supply bench reads about 0.1 uV because the schematic's two sides are symmetric: the ripple
-moves both held outputs together by about 5 mV, and only mismatch or an unequal layout turns that
-into a differential error. That is why the row counts only on the extracted bank, which is not
-drawn yet. The power is 0.256 mW from VDD and VDRV in the bench and 0.618 mW for the synthesised
-sequencer.
+The share ratio misses its own limit at fast_hot after three recorded layout attempts
+(`doc/failures.md`) and stands in `signoff/pending`. The correlation gain meets the
+specification's 0.75 with room but not the stretch row's 0.9. It was 0.913 at tt on the first
+cut's schematic. The drawn bank's buses carry about 140 fF each to VSS and 30 fF to each other
+in the final extraction, with the B plates' straps on top, and the bank alone now shares 0.87 to
+0.89 of the sampled differential. The linearity at slow_cold grew from 0.063% on the schematic to
+0.42%, still inside the 1% limit.
 
-The matched output of the orthogonal bench was 182.6 mV for a 200 mV user (seed 1). The noise
-estimate is the hold-phase .noise of one bank, the follower and its loads divided by the gain,
-added in power to the kT/C of the sampling and reset openings; the follower alone takes
-294 uV of the 326 uV at tt.
+The supply error is measured with one ripple edge on bank A's share edge, the CI run's one
+phase. On the first cut's symmetric schematic it read about 0.1 uV, because the ripple moved both
+held outputs together. The drawn bank is not exactly symmetric (the far-bus stubs of a cell's two
+halves sit at different heights), and the extracted bank reads 0.08 to 0.12 mV, a quarter of the
+limit. The eight-phase sweep (`make supply_sweep`) has not
+been run yet, so the worst phase is not known, and that item stays in `signoff/pending`.
 
-The whole-circuit decks run with a relative tolerance of 1e-3 and a charge tolerance of 1e-12 C.
-On one cell these settings read the charge injected when SE opens 0.65 mV smaller than a 5 ps
-reference on a 200 mV chip, so the gains above are about 0.3% high (see `doc/failures.md`).
+The power is 0.319 mW from VDD and VDRV in the bench (0.256 mW on the first cut's schematic) and
+0.618 mW for the sequencer from its synthesised netlist. The matched output of the orthogonal
+bench is 175.2 mV for a 200 mV user (seed 1, extracted bank), read eight chips into HOLD.
+
+The noise estimate is the hold-phase .noise of one bank, the follower and its loads divided by
+the gain, added in power to the kT/C of the sampling and reset openings, integrated from 1 kHz
+to 100 GHz. With the follower's own 300 fF at each output it stays under the design's 320 uV
+aim at every corner and at the crossed corners (263 uV worst at ff, 1.14 V, 85 C, schematic
+bank).
+
+The whole-circuit decks run with a relative tolerance of 1e-3, a charge tolerance of 1e-12 C
+and xtrtol=3. On one cell these settings read the charge injected when SE opens 0.65 mV
+smaller than a 5 ps reference on a 200 mV chip, so the gains above are about 0.3% high (see
+`doc/failures.md`).
 
 ## CPU time
 
-CPU time of one run of each bench, measured as the elapsed time of its single-thread ngspice
-run in the CI run above, with eight runs sharing the eight cores:
+CPU time of one single-thread ngspice run of each bench (the total analysis time of ngspice's
+`rusage all`, printed in each run's `run.log`), in the CI run above with eight or more runs sharing the eight cores.
 
-| Bench | One run (min) | Runs in CI | CPU in CI (min) |
-|---|---|---|---|
-| function | 30.4 at tt (31.2 slow_cold, 30.3 fast_hot) | 3 | 92 |
-| transfer | 67.7 at tt (69.2, 66.5) | 3 | 203 |
-| orthogonal | 37 (to 1.52 us) | 8 | 296 |
-| supply | 32 at tt (32, 31) | 3 | 95 |
-| power | 25 | 1 | 25 |
-| noise | 0.1 to 0.4 | 3 | 1 |
-| comparator | 0.3 | 30 | 9 |
-| track | 0.3 | 3 | 1 |
+| Bench | Runs in CI | One run (CPU-min) | Newton iterations (accepted points) | CPU in CI (min) | Aim (CPU-min a run) |
+|---|---|---|---|---|---|
+| function | 3 corners | 22.6 tt, 26.4 slow_cold, 23.7 fast_hot | 36,570 (7,019) at tt | 73 | 20 |
+| transfer | 3 corners | 52.2 tt, 54.9 slow_cold, 52.0 fast_hot | 85,564 (17,028) at tt | 159 | 40 |
+| orthogonal | 8 seeds at tt | 23.0 to 25.7 | 41,904 (8,155) at seed 4 | 199 | 20 |
+| supply | 3 corners | 28.8 tt, 32.1 slow_cold, 29.2 fast_hot | 49,506 (9,666) at tt | 90 | 25 |
+| power | tt | 22.0 | 36,570 (7,019) | 22.0 | 20 |
+| noise, comparator (30 seeds), track, strobe, droop, line; bank.toml; crossed.toml; build and tests | once each | 0.1 to 1.5 a block run | | 9 | |
 
-The whole CI run took 102 minutes on 8 cores (697 CPU-minutes). The function run at tt takes
-30 CPU-minutes, three times the
-10 minutes planned, and all benches together about 700 CPU-minutes against 280. The time
-goes into evaluating the PSP model of the 2,937 transistors (about 9 us a transistor a Newton
-iteration, over 90% of the run) at about 100 time points a chip. The driver slices were cut from
-20 to 12 devices, the print step no longer caps the time step, and the tolerances were eased
-as far as the held values allow (`doc/failures.md`). Since that CI run the orthogonal bench reads
-both outputs eight chips into HOLD and stops at 1.22 us, which cuts its runs by a fifth, and the
-longest benches start first.
+The last row is the run's 552 CPU-minutes less the whole-circuit runs' 543. `signoff/bank.toml`
+(DRC 147 s, LVS 11 s, extraction 10 s, bank_ratio at three corners, the layout fault) took about
+6 minutes on two cores beside the correlator.
+
+The whole `.ci/run` took 82 minutes on 8 cores and 552 CPU-minutes, against 102 minutes and 697
+CPU-minutes for the first cut's schematic. It misses the 75 minutes aimed at, and function
+(22.6 against 20) and transfer (52 to 55 against 40) miss their aims for one run. signoff started
+the runs in the order of the specification's rows, so the three supply runs began only after
+about 50 minutes and set the end of the run.
+
+Two solver settings cut the cost, each compared on every held figure at tt on the schematic
+(`doc/failures.md` lists them and the refused ones). `xtrtol=3` undoes ngspice's cut of the
+time-step tolerance to 1 for XSPICE devices, and function and power cap the step at 2 ns instead
+of the 0.5 ns print step. On the schematic they took function from 26.1 to 19.2 CPU-minutes,
+transfer from 56.1 to 44.6 and power from 25.8 to 17.8, with held outputs within 0.008%. The
+2 ns cap moved transfer's held outputs by 0.02% and is not used there, nor in orthogonal and
+supply. The extracted bank then added about 9% more Newton iterations to function at tt
+(36,570 against 33,633), and with every core busy an iteration took 37 ms against 34 ms. The first cut's
+measurements put over 90% of the time in the PSP model of the 2,937 transistors.
 
 ## Getting started
 
 On a fresh machine of this kind (Debian with the open-source EDA tools and the IHP SG13G2 kit
 under `$PDK_ROOT`), the first command runs the main job, the four-user function bench at typical,
 printing both decisions and writing `build/function_tt.png` of the held outputs. The second
-passes the tests. Both install the Python packages they need first.
+passes the tests. Both install the Python packages they need first, and both build the netlists,
+the sequencer and the drawn bank's layout on the way.
 
 ```
 make setup function
 make setup test
 ```
 
-The project needs the `signoff` command, the sign-off tool installed on the machine. CI runs
-`signoff run signoff/correlator.toml` on every landing, and only a last line of SIGNOFF PASS is
-signed off. While designing, `signoff sim signoff/correlator.toml BENCH --corner tt` runs one
-bench at one corner. What is not met or not built yet is listed in `signoff/pending`, which every
-run prints. CI also runs `signoff/crossed.toml`, each block's shortest bench at the
-crossed corners (`doc/crossed_corners.md`), which takes about 4 CPU-minutes.
+The project needs the `signoff` command, the sign-off tool installed on the machine. Its last
+line decides: only SIGNOFF PASS is signed off. CI (`.ci/run`) builds everything and runs
+`signoff run` on every configuration in `signoff/`: `correlator.toml` (every row of the
+specification and the project's own block rows), `bank.toml` (the drawn bank alone: DRC, LVS,
+C-only extraction, its share-ratio row and the planted layout fault) and `crossed.toml` (each
+block's shortest bench at the crossed corners, `doc/crossed_corners.md`). While designing,
+`signoff sim signoff/correlator.toml BENCH --corner tt` runs one bench at one corner. What is not
+met or not built yet is listed in `signoff/pending`, which every run prints.
 
 Other tools used as installed: ngspice 45 (with d_cosim and Icarus for the sequencer), xschem,
-Icarus Verilog, Yosys with read_slang, and OpenSTA.
+Magic, Netgen and KLayout for the bank, Icarus Verilog, Yosys with read_slang, and OpenSTA.
+
+## The drawn bank
+
+`layout/bank.tcl` draws one bank in Magic with the kit's device generators, and `make layout`
+writes `build/layout/bank.gds`, which is never committed. One half cell is drawn once and
+mirrored for the other half, 64 cells sit at a 22.5 um pitch with a dummy cell at each end, and
+the bank is 28 um by 1549 um. B is on the MIM top plate and T on Metal5, BUSP and BUSN run side
+by side on Metal3 with a VSS shield between them, and the gate rows cross them on Metal4. The
+script stops without a layout when a device generator fails or draws the wrong size.
+`make layout_png` redraws `doc/layout.png`.
+
+Every bench of `signoff/correlator.toml` that uses a bank simulates both banks from Magic's
+C-only extraction of that layout, because `bank` is listed with its layout. signoff extracts it
+anew from `build/layout/bank.gds` in each run, and `make` rebuilds that file whenever the script
+changes. Without the file a bench gives no value and names the missing layout, and it never
+falls back to the schematic bank. To see the extraction in a run
+folder, the cell file of any whole-circuit run, such as
+`build/signoff/correlator/spec/function/tt/cells.spice`, starts the bank with
+`* bank, extracted by Magic`. The sample cell, driver slices, phase generator, follower,
+comparator and sequencer bridges stay schematic, with the estimated wire loads written beside
+them, and the phase and ZERO line estimates use the drawn bank's 1550 um.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: sample_cell, driver_slice, phase_gen, line_buffer, follower, strongarm |
-| `spice/` | hand-written levels above the leaf cells: bank, drivers, sequencer bridges, top level |
+| `spice/` | hand-written levels above the leaf cells: bank (the drawn bank's schematic), drivers, sequencer bridges, top level |
+| `layout/` | the bank's Magic script and the script of its picture |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice benches, one a figure family |
 | `signshare/` | stimulus and measurement scripts |
-| `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
-| `doc/` | design review table and design failures |
-| `tests/` | unit tests, the sequencer test in Icarus |
+| `signoff/` | sign-off configurations, the specification's locked limits, the pending list |
+| `doc/` | datasheet, design review table, design failures, crossed corners, layout picture |
+| `tests/` | unit tests, the sequencer test in Icarus, the planted layout fault |
 
 ## Benches
 
 Every whole-circuit bench runs the sequencer under d_cosim, whose outputs reach the drivers
-1.1 ns after the clock edge with 100 ps edges. The inputs arrive through 100 ohm per side with
-200 ps chip edges, VCM through 100 ohm and the clock through 50 ohm with 100 ps edges.
+`seq_delay` after the clock edge with 100 ps edges: the strobe budget of the corner, 1.5 ns at
+slow_cold and 1.1 ns at tt and fast_hot (`benches/strobe_delay.spice`). The inputs arrive through
+100 ohm per side with 200 ps chip edges, VCM through 100 ohm and the clock through 50 ohm with
+100 ps edges. Each whole-circuit deck prints ngspice's `rusage all` into its run log.
 
 | Bench | Figures | Circuit and stimulus | Runs |
 |---|---|---|---|
@@ -130,7 +188,13 @@ Every whole-circuit bench runs the sequencer under d_cosim, whose outputs reach 
 | power | total_mw | whole circuit with the function stimulus, VDD and VDRV power from chip 0 on, plus the synthesised sequencer's power from OpenSTA with the same activity | tt |
 | noise | input_uv | one bank in hold, the follower and its loads in .noise, plus the kT/C terms of the two switch openings; an estimate | 3 corners |
 | comparator | offset_mv | follower, comparator and loads, slow ramp trip search | 30 seeds at tt |
-| track | settle_error_pct | one cell with its driver slice and the phase generator, strobes 1.1 ns late, a full-scale chip after the opposite one | 3 corners |
+| track | settle_error_pct | one cell with its driver slice and the phase generator, strobes `seq_delay` late, a full-scale chip after the opposite one | 3 corners |
+| strobe | strobe_margin_ns, reopen_mv | as track, strobe in one chip only: PH1E of the next chip against the strobe's end | 3 corners |
+| droop | droop_pct | as strobe, a 200 mV chip held for 4 and for 67 chips (cells 63 and 0) | 3 corners |
+| line | line_settle_ns | line buffer driving one bank's ZERO line | 3 corners |
+| bank_ratio | r | the drawn bank alone (`signoff/bank.toml`): 64 cells sample one pattern and share onto an estimated 150 fF follower input | 3 corners |
 
-The figures of `transfer.headroom_mv` (at least 100 mV) and `track.settle_error_pct` (at most
-0.05%) are the project's own rows. The others are the specification's.
+`transfer.headroom_mv`, `track.settle_error_pct`, `strobe.strobe_margin_ns`, `droop.droop_pct`
+and `line.line_settle_ns` are the project's own rows in `signoff/correlator.toml`, and
+`bank_ratio.r` in `signoff/bank.toml`. The others are the specification's. `make supply_sweep`
+runs the supply bench at eight ripple phases 12.5 ns apart and names the worst.

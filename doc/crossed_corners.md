@@ -26,7 +26,7 @@ corner's params after the deck, where they override the included rule.
 | track | one cell, its driver slice and the phase generator, estimated line loads | settle_error_pct |
 | strobe | as track, strobe low in chip 1 only | ph1e_delay_ns, strobe_margin_ns, reopen_mv |
 | droop | as strobe, held for 67 chips while the inputs alternate at full scale | loss_short_mv, loss_long_mv, droop_pct |
-| line | line buffer driving one bank's ZERO line (128 zero-switch gates and 140 fF) | rise_ns, fall_ns, line_settle_ns |
+| line | line buffer driving one bank's ZERO line (128 zero-switch gates and 310 fF of wire) | rise_ns, fall_ns, line_settle_ns |
 | noise | one bank in hold, the follower and its 200 fF loads | input_uv |
 | comparator | follower, StrongARM and loads, nominal (no mismatch) | offset_mv |
 
@@ -45,32 +45,31 @@ the position-dependent part of the gain.
 ## Results
 
 All figures are from the schematic (xschem leaf cells with estimated wire loads). The first
-column of figures is the design as it stood when the crossed corners were first run, from
-`signoff sim signoff/crossed.toml BENCH --corner CORNER` on each bench. The second gives the
-design after the three mends below, from `signoff run signoff/crossed.toml -j 3` on
-2026-12-20.
+run is the design as it stood when the crossed corners were first run, from
+`signoff sim signoff/crossed.toml BENCH --corner CORNER` on each bench. The final figures are
+from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-20 (13:07, commit
+d26d018), which ended in SIGNOFF PASS. Between the two, the three mends below went in, and the
+phase and ZERO line estimates grew from 700 um to the drawn bank's 1550 um.
 
-| Row (own) | Limit | Corner | First run | After the mends |
+| Row (own) | Limit | Corner | First run | Final |
 |---|---|---|---|---|
-| track_settling (%) | <= 0.05 | worst, tt_wcs | 0.000043 | 0.00012 |
-| strobe_margin (ns) | >= 0 | slow_cold_high | **-0.026** | **-0.026** |
-| strobe_margin (ns) | >= 0 | fast_hot_low, tt_wcs, tt_bcs | 0.322, 0.462, 0.295 | 0.322, 0.462, 0.295 |
-| reopen (mV) | <= 100 | worst, slow_cold_high | 45 | 44 |
+| track_settling (%) | <= 0.05 | worst, tt_wcs | 0.000043 | 0.00018 |
+| strobe_margin (ns) | >= 0 | slow_cold_high | **-0.026** | 0.022 |
+| strobe_margin (ns) | >= 0 | fast_hot_low, tt_wcs, tt_bcs | 0.322, 0.462, 0.295 | 0.368, 0.509, 0.343 |
+| reopen (mV) | <= 100 | worst, slow_cold_high | 45 | 17 |
 | droop (% of full scale) | <= 0.1 | fast_hot_low | **0.647** | 0.042 |
-| line_settling (ns) | <= 1 | slow_cold_high, fast_hot_low, tt_wcs, tt_bcs | **1.053, 1.000, 1.112, 1.112** | 0.772, 0.739, 0.814, 0.814 |
-| noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 268 |
-| noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 268, 243 |
+| line_settling (ns) | <= 1 | slow_cold_high, fast_hot_low, tt_wcs, tt_bcs | **1.053, 1.000, 1.112, 1.112** | 0.624, 0.595, 0.657, 0.657 |
+| noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 263 |
+| noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 263, 238 |
 | comparator_offset (mV) | -1 to 1 | worst | -0.0012 | -0.0025 |
 
 The droop row is judged at fast_hot_low only, because the held cell leaks only with fast
-transistors and hot. PH1E rises 1.474, 1.422, 1.561 and 1.395 ns after CLK at the four
-corners.
+transistors and hot. The noise bench here uses the bank's schematic, because this configuration
+lists the sample cell and not the drawn bank.
 
-The same benches at the specification's corners are rows of `signoff/correlator.toml` too
-(strobe_margin and droop, with track and noise already there). After the mends,
-`signoff sim signoff/correlator.toml droop strobe --corner C` gave a strobe margin of 0.378,
-0.280 and 0.217 ns and a droop of 0.0004, 0 and 0.045% at tt, slow_cold and fast_hot. Before
-the mends the droop at fast_hot was 0.689%.
+The same block benches run at the specification's corners in `signoff/correlator.toml`
+(strobe_margin, droop and line_settling next to track and noise), and the README gives their
+figures from the same CI run. Before the mends the droop at fast_hot was 0.689%.
 
 ## What failed and what was done
 
@@ -90,29 +89,28 @@ each T to VSS in a scratch copy of the cell:
 | 2 x cap_cmim 2.5 um x 2.5 um (about 10 fF) T to VSS | 0.102 | | 0.0173 |
 | 20 fF and a 31 um rppd together | | | 0.0385 |
 
-The cell now carries the 20 fF pair (CTp, CTn). Its cost is on tracking: the input side sees
-120 fF instead of 100 fF, so the settling error at slow_cold doubles but stays at half the
-0.05% line, and each input line carries about 3% more.
+The cell now carries the 20 fF pair (CTp, CTn), drawn in the bank too. Its cost is on tracking:
+the input side sees 120 fF instead of 100 fF, so the settling error at slow_cold grew to 0.028%
+with the longer phase lines, still under the 0.05% line.
 
 **Line buffer on the ZERO line (mended).** The 4 um / 2 um output stage took 1.00 to 1.11 ns
 from the sequencer's edge to 90% of the line at the crossed corners, and 1.34 ns at slow_cold,
-against the 1 ns that the row allows the line within the chip. The output stage is now
-6 um / 3 um with the same first inverter, which gives 0.74 to 0.81 ns at the crossed corners.
-A scratch run at slow_cold gave 0.990 ns.
+against the 1 ns that the row allows the line within the chip. A 6 um / 3 um stage was enough
+for 700 um of line but gave 1.03 ns at tt_wcs and tt_bcs once the line took the drawn bank's
+1550 um. The buffer is now 10 um / 5 um behind a 2 um / 1 um first inverter.
 
 **Noise margin (mended).** The follower's output noise into the 200 fF load put the estimate
 at 379 uV at fast_hot_low and 341 uV at tt_bcs. The follower now carries 300 fF of its own at
-each output, and the estimate is 268 and 243 uV there.
+each output.
 
-**Strobe against PH1E at slow_cold_high (open).** The rppd delay of the phase generator
-shrinks with the supply while the strobe keeps the slow budget of 1.5 ns, so PH1E rises 26 ps
-before the strobe of the chip before has gone. S and SE glitch to 44 mV, far below any
-switch's threshold, and the held sample does not move (the droop bench read 0.0015 mV after
-4 chips), but the margin is gone. An rppd of 31 um instead of 27 um (scratch copy) moves PH1E
-to 1.601 ns there (margin +0.101 ns), 1.912 ns at slow_cold and 1.445 ns at fast_hot, and the
-shorter SE window raises the track error at slow_cold to 0.0205%, or 0.0385% with the 20 fF
-pair, which leaves little margin on the track row. The 1.5 ns is the sequencer's budget at
-1.14 V, and at 1.32 V its own delay is shorter. The flow, which is not built yet, will time the
-sequencer at that corner. Until then the row stands in `signoff/pending` with its figure.
+**Strobe against PH1E at slow_cold_high (met after the line estimates grew).** The rppd delay
+of the phase generator shrinks with the supply while the strobe keeps the slow budget of
+1.5 ns, so with 700 um of phase line PH1E rose 26 ps before the strobe of the chip before had
+gone. S and SE glitched to 45 mV, far below any switch's threshold, and the held sample did not
+move. With the drawn bank's 1550 um the phase lines are slower and the margin is +22 ps, which
+is thin. An rppd of 31 um instead of 27 um (scratch copy, 700 um lines) gave +0.101 ns but a
+track error of 0.0385% at slow_cold with the 20 fF pair, so it was not taken. The 1.5 ns is the
+sequencer's budget at 1.14 V, and at 1.32 V its own delay is shorter; the flow, which is not
+built yet, will time it there.
 
-The comparator and the track rows hold at every crossed corner with no change.
+The comparator and the track rows held at every crossed corner with no change.

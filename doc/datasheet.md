@@ -5,11 +5,10 @@ signsharecorrelator despreads one baseband rail of a DS-CDMA receiver at 128 Mch
 shares, holds and resets symbol k-1. A PMOS follower pair drives the held correlation into a
 200 fF ADC load, and a StrongARM comparator decides the data bit once a symbol.
 
-Every figure below names the run that made it. In this release every figure comes from the
-schematic (leaf cells netlisted from xschem, levels above in hand-written SPICE, estimated wire
-loads) or from a block estimate. Nothing comes from an extracted layout or from the real-number
-model yet, because neither exists. The specification asks several rows of the extracted bank;
-those stand open in `signoff/pending`.
+Every figure below names the run that made it and its netlist. Both banks of the whole circuit
+are the C-only extraction of the drawn bank, and every other block is its xschem schematic with
+estimated wire loads. Block benches use schematics only. Nothing comes from the real-number
+model yet, because it is not built.
 
 ## Operation
 
@@ -54,22 +53,64 @@ starts at the third rising clock edge after RST_N rises.
 ## Figures
 
 Worst value over tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast_hot
-(ff, 1.32 V, 85 C, bcs passives), from `signoff run signoff/correlator.toml` in a clean clone on
-2026-12-19. The README gives each corner's value.
+(ff, 1.32 V, 85 C, bcs passives), from `bash .ci/run` in a clean clone started on 2026-12-20 at
+13:07 (commit d26d018). The README gives each corner's value.
 
 | Figure | Specification | Worst | Source |
 |---|---|---|---|
-| correct decisions, four users at +/-50 mV | 2 of 2 | 2 of 2 | schematic |
-| correlation gain G | >= 0.75, within +/-6% of tt | 0.904 to 0.920 (tt 0.913) | schematic |
-| linearity | <= 1% of full scale | 0.063% | schematic |
-| orthogonal residual, untrimmed, 8 seeds | <= 1% | 0.43% | schematic, mismatch |
-| supply error, 50 mVpp ripple on VDRV | <= 0.5 mV | 0.0001 mV (symmetric schematic) | schematic |
-| input-referred noise | <= 400 uV rms | 358 uV rms | estimate on the schematic |
-| comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.60 mV | schematic, mismatch |
-| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.874 mW at tt | schematic and synthesised netlist |
-| follower source headroom at +200 mV | | 177 mV | schematic |
+| correct decisions, four users at +/-50 mV | 2 of 2 | 2 of 2 | extracted bank |
+| correlation gain G | >= 0.75, within +/-6% of tt | 0.866 to 0.880 (tt 0.878) | extracted bank |
+| linearity | <= 1% of full scale | 0.42% (slow_cold) | extracted bank |
+| orthogonal residual, untrimmed, 8 seeds | <= 1% | 0.23% | extracted bank, mismatch |
+| supply error, 50 mVpp ripple on VDRV | <= 0.5 mV | 0.12 mV (fast_hot), one ripple phase | extracted bank |
+| input-referred noise | <= 400 uV rms | 271 uV rms (fast_hot) | estimate on the extracted bank |
+| comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.62 mV | schematic, mismatch |
+| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.937 mW at tt | extracted bank and synthesised sequencer |
+| follower source headroom at +200 mV | | 177 mV (slow_cold) | extracted bank |
+| extracted gain (stretch) | >= 0.9 | 0.866, not met | extracted bank |
 | dynamic range | >= 55 dB (stretch) | not measured | needs the model |
 
 The gain figures are about 0.3% high because of the whole-circuit solver tolerances, as
 `doc/failures.md` explains. The sequencer's share of the power comes from Yosys and OpenSTA on the
-kit's typical Liberty with the activity of the same stimulus.
+kit's typical Liberty with the activity of the same stimulus, not yet from a routed netlist.
+
+The supply figure is taken with one ripple edge on bank A's share edge. The eight-phase sweep
+(`make supply_sweep`) is built but has not been run, so its worst phase is not known yet.
+signoff's tables call these rows "schematic" because the blocks beside the bank stay
+schematic; the bank in each of these runs is the extracted one.
+
+## Drawn bank
+
+![One bank, and one cell enlarged](layout.png)
+
+One bank is drawn by `layout/bank.tcl` in Magic with the kit's device generators: 64 cells at a
+22.5 um pitch and a dummy cell at each end, 28 um by 1549 um (43,378 um^2). Each cell's N half
+is the mirror of its P half. B is the MIM's top plate and T its Metal5 plate, so T, which sits
+at VCM in hold, lies between B and everything below it. BUSP and BUSN run side by side on Metal3
+with a VSS shield between them, and the gate rows cross them on Metal4. Each dummy ties its
+plates to VCM and its gates to VSS, in the schematic as in the layout, so no plate floats in an
+operating point. `signoff run signoff/bank.toml` in the CI run above gave no DRC error in the
+kit's KLayout deck, an LVS match, and a C-only extraction. The share ratio of the extracted bank
+onto an estimated 150 fF follower input is:
+
+| Corner | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| r, bus over sampled differential | 0.881 | 0.891 | 0.869 |
+
+The project's own limit is 0.88, set to keep the correlation gain at 0.85 or more with a follower
+gain near 0.97. fast_hot misses it after three layout attempts, and the row stays open.
+
+## Own rows
+
+These rows are the project's, in `signoff/correlator.toml`, from the same CI run on schematics.
+
+| Row | Limit | Worst | Bench |
+|---|---|---|---|
+| settling error of one cell | <= 0.05% | 0.028% (slow_cold) | track |
+| strobe margin before the next chip's PH1E | >= 0 ns | 0.255 ns (fast_hot) | strobe |
+| held-sample loss, cell 0 less cell 63 | <= 0.1% of full scale | 0.044% (fast_hot) | droop |
+| ZERO line to 90% | <= 1 ns | 0.80 ns (slow_cold) | line |
+
+Each block's shortest bench also ran at the crossed corners (ss at 1.32 V and -40 C, ff at
+1.14 V and 85 C, tt with wcs and with bcs passives) through `signoff/crossed.toml`, which passed
+in the CI run above. `doc/crossed_corners.md` gives the figures.
