@@ -108,8 +108,8 @@ of the 0.5 ns print step. On the schematic they took function from 26.1 to 19.2 
 transfer from 56.1 to 44.6 and power from 25.8 to 17.8, with held outputs within 0.008%. The
 2 ns cap moved transfer's held outputs by 0.02% and is not used there, nor in orthogonal and
 supply. The extracted bank then added about 9% more Newton iterations to function at tt
-(36,570 against 33,633), and with every core busy an iteration took 37 ms against 34 ms. The first cut's
-measurements put over 90% of the time in the PSP model of the 2,937 transistors.
+(36,570 against 33,633), and with every core busy an iteration took 37 ms against 34 ms. The
+first cut's measurements put over 90% of the time in the PSP model of the 2,937 transistors.
 
 ## Getting started
 
