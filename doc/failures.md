@@ -102,8 +102,8 @@ and the repeat sample then differed by 0.034%.
 **Supply figure taken for a lost unit.** The supply bench read 0.0001 mV at slow_cold, and the
 sign-off tool failed the row as a figure that seems to lack its unit prefix. The figure is right:
 the schematic is symmetric, so the ripple moves both held outputs together (about 5 mV) and the
-difference stays near 0.1 uV. The bench now lists error_mv as printed in mV. The row means
-something only on the extracted bank, which stays open.
+difference stays near 0.1 uV. The bench now lists error_mv as printed in mV. On the extracted
+bank it reads 0.08 to 0.12 mV.
 
 **Noise bench operating point.** The held bus has no DC path, so leakage set its operating point
 (0.68 V through 1 Tohm). A 1 Mohm noiseless bench resistor from each follower input to VCM holds
@@ -113,15 +113,18 @@ the bus within 2 mV of VCM, and moves the output noise by less than 0.2% against
 
 **ZERO line slow at the crossed corners.** The line buffer's 4 um / 2 um output stage took 1.00
 to 1.11 ns to bring one bank's ZERO line to 90% at the crossed corners and 1.34 ns at slow_cold,
-against the 1 ns that the project's own row allows. The output stage is now 6 um / 3 um, which
-gives 0.74 to 0.81 ns at the crossed corners (`signoff run signoff/crossed.toml`).
+against the 1 ns that the project's own row allows. A 6 um / 3 um stage gave 0.74 to 0.81 ns
+with 700 um of line, but 1.03 ns at tt_wcs and tt_bcs once the line took the drawn bank's
+1550 um. The buffer is now 10 um / 5 um behind a 2 um / 1 um first inverter: 0.59 to 0.66 ns at
+the crossed corners and 0.50 to 0.80 ns at the specification's (CI run of 2026-12-20).
 
 **Strobe later than PH1E at ss, 1.32 V, -40 C.** The phase generator's rppd delay shrinks with
 the supply, so PH1E rises 1.47 ns after CLK, while the strobe keeps the 1.5 ns budget of the slow
-corner at 1.14 V. The gate lines glitch to 44 mV and the held sample does not move. A 31 um rppd
-fixes the margin (+0.101 ns) but shortens the SE window at slow_cold, and with the 20 fF T
-capacitors the track error there would reach 0.0385%. It is not taken: the sequencer's real
-delay at that corner comes with the flow, and the row stays open until then.
+corner at 1.14 V. The gate lines glitched to 44 mV and the held sample did not move. A 31 um
+rppd fixed the margin (+0.101 ns) but shortened the SE window at slow_cold, and with the 20 fF T
+capacitors the track error there would have reached 0.0385%, so it was not taken. Once the phase
+line estimates took the drawn bank's 1550 um instead of 700 um, PH1E came later and the margin
+is +22 ps, met but thin. The flow will give the sequencer's own delay at that corner.
 
 ## Noise
 
@@ -130,7 +133,8 @@ fast_hot on the schematic, 294 of the 326 uV at tt from the follower's output no
 200 fF ADC load, and extraction lowers the share ratio and so raises every input-referred term
 (344 uV at tt on a first extraction without the change below). The follower now carries 300 fF
 of its own at each output, which narrows its noise band: 230, 209 and 257 uV at tt, slow_cold
-and fast_hot on the schematic (`signoff sim signoff/correlator.toml noise`). The output still
+and fast_hot on the schematic (`signoff sim signoff/correlator.toml noise`), and 242, 219 and
+271 uV on the extracted bank in the CI run of 2026-12-20. The output still
 settles within 0.3% of its held value 10 ns after share at slow_cold, 90 ns before HOLD
 (function bench, schematic).
 
@@ -159,6 +163,9 @@ Cs on a 1.64 um TopMetal1 strap, over the BUSN stub. B now rises on a 0.2 um Met
 TopMetal1 at 7.0 um, just under Cs. B's wiring fell only from 4.3 to 4.2 fF, but r rose to
 0.8813 at tt, 0.8908 at slow_cold and 0.8694 at fast_hot (bank.wiring_fF 4110). It helped, and tt
 now passes. fast_hot still misses by 0.011, which the three attempts leave open.
+
+## Simulation cost
+
 **Time-step tolerance of 7.** The sequencer's XSPICE parts make ngspice cut trtol to 1 for the
 whole circuit, and `.options xtrtol=N` sets it back. On the first cut the function bench at tt
 (schematic) took 8,714 time points with the cut, 7,106 with xtrtol=3 and 6,515 with xtrtol=7.
