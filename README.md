@@ -150,12 +150,12 @@ Every bench of `signoff/correlator.toml` that uses a bank simulates both banks f
 C-only extraction of that layout, because `bank` is listed with its layout. signoff extracts it
 anew from `build/layout/bank.gds` in each run, and `make` rebuilds that file whenever the script
 changes. Without the file a bench gives no value and names the missing layout, and it never
-falls back to the schematic bank. To see the extraction in a run
-folder, the cell file of any whole-circuit run, such as
-`build/signoff/correlator/spec/function/tt/cells.spice`, starts the bank with
-`* bank, extracted by Magic`. The sample cell, driver slices, phase generator, follower,
-comparator and sequencer bridges stay schematic, with the estimated wire loads written beside
-them, and the phase and ZERO line estimates use the drawn bank's 1550 um.
+falls back to the schematic bank. To see the extraction in a run folder, the cell file of any
+whole-circuit run, such as `build/signoff/correlator/spec/function/tt/cells.spice`, starts the
+bank with `* bank, extracted by Magic`. The driver slices, phase generator, line buffers,
+follower, comparator and sequencer bridges stay schematic, with the estimated wire loads written
+beside them, and the phase and ZERO line estimates use the drawn bank's 1550 um. The block
+benches of one cell (track, strobe, droop) take the sample cell's schematic.
 
 ## Layout of the repository
 
