@@ -34,7 +34,7 @@ T {8.1u x 8.1u gives 100 fF for kT/C and matching. m carries mm_ok=1 so that eac
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CTp model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l56 lab=Tp}
 C {lab_pin.sym} 300 30 0 1 {name=l57 lab=VSS}
-T {3.6u x 3.6u, 20 fF: holds T steady when S opens, so B stays clear of the range where the switches leak, and the held-sample loss no longer grows with the cell's position (C6)} 360 20 0 0 0.2 0.2 {}
+T {3.6u x 3.6u, 20 fF: holds T steady when S opens, so B stays clear of the range where the switches leak, and the held-sample loss no longer grows with the cell's position} 360 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CTn model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l58 lab=Tn}
 C {lab_pin.sym} 1200 30 0 1 {name=l59 lab=VSS}

@@ -102,7 +102,8 @@ the runs in the order of the specification's rows, so the three supply runs bega
 about 50 minutes and set the end of the run.
 
 Two solver settings cut the cost, each compared on every held figure at tt on the schematic
-(`doc/failures.md` lists them and the refused ones). `xtrtol=3` undoes ngspice's cut of the
+(one `signoff sim` run of each bench and setting on 2026-12-20, before the bank was drawn;
+`doc/failures.md` lists them and the refused ones). `xtrtol=3` undoes ngspice's cut of the
 time-step tolerance to 1 for XSPICE devices, and function and power cap the step at 2 ns instead
 of the 0.5 ns print step. On the schematic they took function from 26.1 to 19.2 CPU-minutes,
 transfer from 56.1 to 44.6 and power from 25.8 to 17.8, with held outputs within 0.008%. The
