@@ -94,10 +94,13 @@ proc switch_2u {name x y} {
     device $name sg13_lv_nmos [expr {$x - 0.405}] $y 0.81 2.55 w 2.0 l 0.13 nf 1 topc 0
 }
 
-# Without viagate 0 the 0.5 um switch's gate pad on Metal2 sits 0.12 um from its source
-# and drain (M2.b), so its gate leaves on Metal1 instead
-proc switch_05u {name x y} {
-    device $name sg13_lv_nmos [expr {$x - 0.405}] $y 0.81 1.05 w 0.5 l 0.13 nf 1 topc 0 viagate 0
+# Without viagate 0 the 0.3 um switch's gate pad on Metal2 sits 0.10 um from its source
+# and drain (M2.b), so its gate leaves on Metal1 instead. The kit draws 0.3 x 0.21 um of
+# Metal1 on the source and drain, under the 0.09 um2 minimum (M1.d), so each grows upward.
+proc switch_03u {name x y} {
+    device $name sg13_lv_nmos [expr {$x - 0.405}] $y 0.81 0.85 w 0.3 l 0.13 nf 1 topc 0 viagate 0
+    rect metal1 [expr {$x - 0.405}] [expr {$y + 0.415}] [expr {$x - 0.105}] [expr {$y + 0.735}]
+    rect metal1 [expr {$x + 0.105}] [expr {$y + 0.415}] [expr {$x + 0.405}] [expr {$y + 0.735}]
 }
 
 proc place {cell name x y {orientation ""}} {
@@ -154,8 +157,8 @@ foreach row [array names gate_row] {
 switch_2u ms $ms_x $device_y
 switch_2u mz $mz_x $device_y
 switch_2u mb $mb_x $device_y
-switch_05u mx_far $xfar_x $device_y
-switch_05u mx_near $xnear_x $device_y
+switch_03u mx_far $xfar_x $device_y
+switch_03u mx_near $xnear_x $device_y
 
 gate_drop $ms_x $gate_row(s)
 gate_drop $mz_x $gate_row(zero)
@@ -163,10 +166,10 @@ gate_drop $mb_x $gate_row(se)
 gate_drop_metal1 $xfar_x $gate_row(xp)
 gate_drop_metal1 $xnear_x $gate_row(xn)
 
-# source and drain links at the middle of the 2 um strips, and at the top of the 0.5 um
+# source and drain links at the middle of the 2 um strips, and over the top of the 0.3 um
 # strips to keep 0.21 um from the 2 um switches' gate pads
 set mid [expr {$device_y + 1.37}]
-set low [expr {$device_y + 0.74}]
+set low [expr {$device_y + 0.66}]
 rect metal2 [expr {$in_x - 0.2}] [expr {$mid - 0.15}] [expr {$ms_x - 0.155}] [expr {$mid + 0.15}]
 stack $in_x $mid 2 3
 rect metal2 [expr {$ms_x + 0.155}] [expr {$mid - 0.15}] [expr {$mz_x - 0.155}] [expr {$mid + 0.15}]
@@ -183,7 +186,7 @@ square via2 [expr {$xnear_x - 0.255}] $low 0.1
 rect metal2 [expr {$xnear_x - 0.355}] [expr {$device_y + 0.4}] [expr {$xnear_x - 0.155}] [expr {$device_y + 1.2}]
 
 # far switch's bus side rises to the stub rows
-rect metal2 [expr {$xfar_x + 0.155}] [expr {$device_y + 0.6}] [expr {$xfar_x + 0.355}] [expr {$stub_left_y + 0.15}]
+rect metal2 [expr {$xfar_x + 0.155}] [expr {$device_y + 0.4}] [expr {$xfar_x + 0.355}] [expr {$stub_left_y + 0.15}]
 
 # sampling capacitor: B is the top plate (TopMetal1), T is Metal5
 device cs cap_cmim $cap_x $cap_y 9.3 9.3 w 8.1 l 8.1

@@ -14,10 +14,10 @@ XMZn VCM VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCn VCM VCM cap_cmim w=8.1u l=8.1u m=1
 XCTn VCM VSS cap_cmim w=3.6u l=3.6u m=1
 XMBn VCM VSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMX1 VCM VSS BUSN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMX2 VCM VSS BUSP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMX3 VCM VSS BUSP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMX4 VCM VSS BUSN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMX1 VCM VSS BUSN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMX2 VCM VSS BUSP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMX3 VCM VSS BUSP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMX4 VCM VSS BUSN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends dummy_cell
 
 .subckt bank INP INN VCM FOLP FOLN ZERO RST SEL VSS S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12

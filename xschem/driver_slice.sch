@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 1030 0 1 {name=l33 lab=VDRV}
 C {lab_pin.sym} -20 1060 0 0 {name=l34 lab=XPI_N}
 C {lab_pin.sym} 20 1090 0 1 {name=l35 lab=XP}
 C {lab_pin.sym} 20 1060 0 1 {name=l36 lab=VDRV}
-T {Drives two 0.5u crossbar gates. The crossbar has a whole chip to settle.} 90 1040 0 0 0.2 0.2 {}
+T {Drives two 0.3u crossbar gates. The crossbar has a whole chip to settle.} 90 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MNXP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1190 0 1 {name=l37 lab=XP}
 C {lab_pin.sym} -20 1220 0 0 {name=l38 lab=XPI_N}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 120 0 1 {name=l22 lab=Bp}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=SE}
 C {lab_pin.sym} 20 180 0 1 {name=l24 lab=VCM}
 C {lab_pin.sym} 20 150 0 1 {name=l25 lab=VSS}
-T {2u: 0.8 kohm at slow_cold. Its junction and overlap are most of C_B (2.9 fF in all), and its channel charge gives a -0.4% gain term when SE opens.} 90 130 0 0 0.2 0.2 {}
+T {2u: 0.8 kohm at slow_cold. Its junction and overlap are most of C_B (2.5 fF in all), and its channel charge gives a -0.4% gain term when SE opens.} 90 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSn w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l26 lab=INN}
 C {lab_pin.sym} 880 -300 0 0 {name=l27 lab=S}
@@ -62,23 +62,23 @@ C {lab_pin.sym} 920 120 0 1 {name=l36 lab=Bn}
 C {lab_pin.sym} 880 150 0 0 {name=l37 lab=SE}
 C {lab_pin.sym} 920 180 0 1 {name=l38 lab=VCM}
 C {lab_pin.sym} 920 150 0 1 {name=l39 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MX1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MX1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=l40 lab=Bp}
 C {lab_pin.sym} -20 350 0 0 {name=l41 lab=XP}
 C {lab_pin.sym} 20 380 0 1 {name=l42 lab=BUSN}
 C {lab_pin.sym} 20 350 0 1 {name=l43 lab=VSS}
-T {0.5u: the share settles in about 1 ns, and each cell adds only 1 fF to each bus.} 90 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 225 350 0 0 {name=MX2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3u: less junction and overlap on B and on the buses raises the share ratio, and the share still settles with tens of ns to spare.} 90 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 225 350 0 0 {name=MX2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 245 320 0 1 {name=l44 lab=Bn}
 C {lab_pin.sym} 205 350 0 0 {name=l45 lab=XP}
 C {lab_pin.sym} 245 380 0 1 {name=l46 lab=BUSP}
 C {lab_pin.sym} 245 350 0 1 {name=l47 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 350 0 0 {name=MX3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 350 0 0 {name=MX3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 320 0 1 {name=l48 lab=Bp}
 C {lab_pin.sym} 430 350 0 0 {name=l49 lab=XN}
 C {lab_pin.sym} 470 380 0 1 {name=l50 lab=BUSP}
 C {lab_pin.sym} 470 350 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 675 350 0 0 {name=MX4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 675 350 0 0 {name=MX4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 695 320 0 1 {name=l52 lab=Bn}
 C {lab_pin.sym} 655 350 0 0 {name=l53 lab=XN}
 C {lab_pin.sym} 695 380 0 1 {name=l54 lab=BUSN}
