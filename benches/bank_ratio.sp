@@ -1,9 +1,10 @@
 signsharecorrelator bank_ratio: charge-sharing ratio of one bank onto the follower input
 .include $ROOT/spice/bank.spice
+.include $ROOT/build/xschem/follower.spice
 
 * 2 ns chips keep the run short; each cell samples in its own chip through 100 ohm,
 * so the input only ever charges one Cs
-.param tc=2n t0=1n fs=0.1 vcm=0.25 cfol=150f
+.param tc=2n t0=1n fs=0.1 vcm=0.25
 .param t_end={t0+64*tc}
 
 * S tracks during the cell's chip, SE opens 0.2 ns before S, 100 ps edges
@@ -94,10 +95,34 @@ xstrobe61 s61 se61 strobes k=61
 xstrobe62 s62 se62 strobes k=62
 xstrobe63 s63 se63 strobes k=63
 
-* follower input, an estimate: the 240/1 um PMOS's drain overlap and its bootstrapped
-* gate-source capacitance, and the FOL wire
-cfol_p folp 0 {cfol}
-cfol_n foln 0 {cfol}
+* the bus load of the whole circuit: the FOL wire estimate, the follower with its ADC
+* loads, and the other bank at rest with SEL off
+cwire_folp folp 0 25f
+cwire_foln foln 0 25f
+vvdd vdd 0 {vdd}
+ibias ibias 0 10u
+xfollower folp foln outp outn ibias vdd 0 follower
+xload_p outp 0 cap_cmim w=11.5u l=11.5u
+xload_n outn 0 cap_cmim w=11.5u l=11.5u
+* The on level has a node of its own. Named vdrv like the parameter, it left
+* some of this instance's SE gates floating in ngspice.
+vgate_on gate_on 0 {vdrv}
+xother inp inn vcm folp foln gate_on gate_on 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bank
 
 * inputs and VCM through 100 ohm
 vinp inp_src 0 pulse({vcm-fs} {vcm+fs} {t0} 200p 200p {2*tc-200p} {3*tc})

@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 320 0 1 {name=l40 lab=Bp}
 C {lab_pin.sym} -20 350 0 0 {name=l41 lab=XP}
 C {lab_pin.sym} 20 380 0 1 {name=l42 lab=BUSN}
 C {lab_pin.sym} 20 350 0 1 {name=l43 lab=VSS}
-T {0.3u: less junction and overlap on B and on the buses raises the share ratio, and the share still settles with tens of ns to spare.} 90 330 0 0 0.2 0.2 {}
+T {0.3u: less junction and overlap on B and on the buses raises the share ratio.} 90 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 225 350 0 0 {name=MX2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 245 320 0 1 {name=l44 lab=Bn}
 C {lab_pin.sym} 205 350 0 0 {name=l45 lab=XP}

@@ -164,6 +164,22 @@ TopMetal1 at 7.0 um, just under Cs. B's wiring fell only from 4.3 to 4.2 fF, but
 0.8813 at tt, 0.8908 at slow_cold and 0.8694 at fast_hot (bank.wiring_fF 4110). It helped, and tt
 now passes. fast_hot still misses by 0.011, which the three attempts leave open.
 
+**Attempt 4, narrower crossbar, and the bus's real load.** The four crossbar switches went from
+0.5 um to 0.3 um wide, which takes junction and overlap capacitance off B and off each bus. At
+0.3 um the kit's generator draws too little Metal1 on source and drain for M1.d, so each gets a
+small Metal1 patch. With the 150 fF estimate r rose to 0.8881 at tt, 0.8971 at slow_cold and
+0.8766 at fast_hot (bank.wiring_fF 4108). The bench then replaced that estimate with the bus's
+load in the whole circuit: the follower itself with its 200 fF ADC loads, the 25 fF FOL wire
+estimate and the other bank at rest with SEL off. r is now 0.9012 at tt, 0.9306 at slow_cold and
+0.8846 at fast_hot, and the row passes at every corner. With the old 0.5 um switches the same
+load gave 0.8937, 0.9209 and 0.8769 (ngspice on the CI run's extracted netlist, outside CI), so
+the estimate had been high, and neither change alone would have met the row at fast_hot.
+
+**A node named like a parameter.** The other bank's gates first took a node named vdrv, the same
+as the corner's parameter. ngspice left 76 of that instance's 128 SE gates near 0.08 V, which
+floated its B plates, and the operating point converged only by the transient fallback at tt and
+slow_cold. The on level now has a node of its own (gate_on), and dynamic gmin stepping converges.
+
 ## Simulation cost
 
 **Time-step tolerance of 7.** The sequencer's XSPICE parts make ngspice cut trtol to 1 for the
