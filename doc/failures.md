@@ -177,7 +177,7 @@ the estimate had been high, and neither change alone would have met the row at f
 
 **A node named like a parameter.** The other bank's gates first took a node named vdrv, the same
 as the corner's parameter. ngspice left 76 of that instance's 128 SE gates near 0.08 V, which
-floated its B plates, and the operating point converged only by the transient fallback at tt and
+floated its B plates, and the operating point converged only by the transient fallback at
 slow_cold. The on level now has a node of its own (gate_on), and dynamic gmin stepping converges.
 
 ## Simulation cost
