@@ -8,12 +8,11 @@ signsharecorrelator supply: zero input, 50 mVpp 10 MHz square ripple on VDRV wit
 vvdrv vdrv 0 pulse({vdrv-0.025} {vdrv+0.025} {ripple_delay+ripple_shift} 100p 100p 49.9n 100n)
 
 .save v(outp) v(outn) v(hold)
-* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit. We set
-* it back to 3, which moved the function bench's held output by 0.003% at tt (7 moved it by 0.2%).
-.options reltol=1e-3 chgtol=1e-12 klu xtrtol=3
-* The time step stays capped at the 0.5 ns print step. A 2 ns cap moved the transfer
-* bench's held outputs by up to 0.024% at tt.
-.tran 0.5n 1.52u uic
+* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit, and
+* xtrtol sets it back. Against reltol 1e-3, xtrtol 3 and a 0.5 ns step cap, these settings
+* took 15% fewer Newton iterations at tt and moved the error from 0.0995 to 0.1012 mV.
+.options reltol=2e-3 chgtol=1e-12 klu xtrtol=4
+.tran 0.5n 1.52u 0 2n uic
 
 .control
 set wr_singlescale

@@ -6,12 +6,13 @@ vvdrv vdrv 0 {vdrv}
 
 .save v(outp) v(outn) v(hold) v(vdd)
 .save @n.xdut.xfollower.xmcp.nsg13_lv_pmos[vdss] @n.xdut.xfollower.xmcn.nsg13_lv_pmos[vdss]
-* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit. We set
-* it back to 3, which moved the function bench's held output by 0.003% at tt (7 moved it by 0.2%).
-.options reltol=1e-3 chgtol=1e-12 klu xtrtol=3
-* The time step stays capped at the 0.5 ns print step. A 2 ns cap moved the transfer
-* bench's held outputs by up to 0.024% at tt.
-.tran 0.5n 2.52u uic
+* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit, and
+* xtrtol sets it back. Against reltol 1e-3, xtrtol 3 and a 0.5 ns step cap, these settings
+* with the earlier end took 26% fewer Newton iterations at tt and moved the gain from
+* 0.8777 to 0.8780 and the linearity from 0.036% to 0.052%. The outputs are read eight
+* chips into HOLD, so the run stops there.
+.options reltol=2e-3 chgtol=1e-12 klu xtrtol=4
+.tran 0.5n 2.22u 0 2n uic
 
 .control
 set wr_singlescale

@@ -15,7 +15,7 @@ import numpy as np
 from signshare import waves
 
 FULL_SCALE_MV = 200.0
-ORTHOGONAL_READ_CHIPS = 8
+READ_CHIPS = 8
 
 
 class PostError(ValueError):
@@ -41,24 +41,16 @@ def count_correct(decided, expected):
 
 # held output
 
-def hold_ends(time, hold, vdd):
-    """Instants where each complete HOLD pulse falls, where an ADC takes the output."""
-    return [end for _, end in waves.pulses(time, hold, vdd / 2) if end < time[-1]]
-
-
-def held_values(time, diff, hold, vdd):
-    """OUTP - OUTN where each HOLD pulse falls."""
-    return [waves.value_at(time, diff, end) for end in hold_ends(time, hold, vdd)]
+def settled_instants(time, hold, vdd, delay):
+    """Instants a fixed delay after each HOLD pulse rises, where the run reaches them."""
+    return [start + delay for start, _ in waves.pulses(time, hold, vdd / 2)
+            if time[0] < start and start + delay <= time[-1]]
 
 
 def settled_values(time, diff, hold, vdd, delay):
     """OUTP - OUTN a fixed delay after each HOLD pulse rises, where the run reaches it."""
-    values = []
-    for start, _ in waves.pulses(time, hold, vdd / 2):
-        if start <= time[0] or start + delay > time[-1]:
-            continue
-        values.append(waves.value_at(time, diff, start + delay))
-    return values
+    return [waves.value_at(time, diff, instant)
+            for instant in settled_instants(time, hold, vdd, delay)]
 
 
 def hold_extremes(time, diff, hold, vdd):
@@ -138,13 +130,14 @@ def transfer_bench():
     data, stim = _load("transfer", columns)
     amplitudes = stim["amplitudes_mv"]
     time = data["time"]
-    held = held_values(time, _diff(data), data["v(hold)"], _vdd())
-    if len(held) < len(amplitudes):
-        raise PostError(f"{len(held)} held outputs for {len(amplitudes)} symbols")
-    outputs_mv = [1000.0 * value for value in held[:len(amplitudes)]]
-    ends = hold_ends(time, data["v(hold)"], _vdd())[:len(amplitudes)]
+    # read eight chips into HOLD like the orthogonal bench, so the run ends there
+    instants = settled_instants(time, data["v(hold)"], _vdd(), READ_CHIPS * stim["chip_s"])
+    if len(instants) < len(amplitudes):
+        raise PostError(f"{len(instants)} held outputs for {len(amplitudes)} symbols")
+    instants = instants[:len(amplitudes)]
+    outputs_mv = [1000.0 * waves.value_at(time, _diff(data), instant) for instant in instants]
     gain, linearity = line_fit(amplitudes, outputs_mv)
-    full_scale = [end for end, amplitude in zip(ends, amplitudes)
+    full_scale = [instant for instant, amplitude in zip(instants, amplitudes)
                   if abs(amplitude) >= FULL_SCALE_MV - 1e-6]
     print(f"gain = {gain:.5f}")
     print(f"linearity_pct = {linearity:.4f}")
@@ -155,7 +148,7 @@ def orthogonal_bench():
     data, stim = _load("orthogonal", ["time", "v(outp)", "v(outn)", "v(hold)"])
     # Both outputs are read eight chips into HOLD, where they have settled, so the run
     # can stop there instead of at the end of bank B's window.
-    delay = ORTHOGONAL_READ_CHIPS * stim["chip_s"]
+    delay = READ_CHIPS * stim["chip_s"]
     held = settled_values(data["time"], _diff(data), data["v(hold)"], _vdd(), delay)
     if len(held) < 2:
         raise PostError(f"{len(held)} held outputs, two needed")

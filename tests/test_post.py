@@ -84,17 +84,16 @@ def test_count_correct():
 
 # held output
 
-def test_held_value_taken_at_falling_edge(time):
-    diff = time * 1e6
+def test_settled_instants_follow_rising_edges(time):
     hold = square(time, [(20e-9, 40e-9), (60e-9, 80e-9)])
-    held = post.held_values(time, diff, hold, VDD)
-    assert held == pytest.approx([40e-3, 80e-3], abs=1e-4)
-
-
-def test_held_value_skips_window_cut_by_run_end(time):
-    diff = np.ones_like(time)
-    hold = square(time, [(20e-9, 40e-9), (90e-9, 101e-9)])
-    assert len(post.held_values(time, diff, hold, VDD)) == 1
+    assert post.settled_instants(time, hold, VDD, 5e-9) == pytest.approx([25e-9, 65e-9],
+                                                                          abs=2e-11)
+    # a window already high when the run starts has no edge to count from
+    hold = square(time, [(0.0, 10e-9), (60e-9, 80e-9)])
+    assert post.settled_instants(time, hold, VDD, 5e-9) == pytest.approx([65e-9], abs=2e-11)
+    # and one whose read instant lies past the run's end is left out
+    hold = square(time, [(20e-9, 40e-9), (97e-9, 101e-9)])
+    assert post.settled_instants(time, hold, VDD, 5e-9) == pytest.approx([25e-9], abs=2e-11)
 
 
 def test_hold_extremes_pick_largest_magnitude(time):

@@ -208,3 +208,43 @@ it cut 44.6 to 40.1 CPU-minutes, but the four held outputs moved by -0.019%, -0.
 and -0.005% against the xtrtol=3 run (182.693 to 182.659 mV on the +200 mV symbol), at or past
 the 0.02% we allow. The transfer, orthogonal and supply benches, which hold outputs of up to
 200 mV, keep the 0.5 ns cap. The function and power benches use 2 ns.
+
+**Cheaper runs on the extracted bank.** In the CI run of commit d26d018, the first with the
+extracted bank, function took 22.6 CPU-minutes at tt, transfer 52 to 55 and the whole `.ci/run`
+82 minutes, against aims of 20, 40 and 75. Each trial below reran one bench at tt with ngspice
+on that run's own deck and netlist, outside CI, with up to eleven trials sharing the eight
+cores, and compared every figure that the bench prints with the CI run's. From here on a setting
+is kept when each printed figure moves by less than a tenth of its margin, the bar of the
+simulation budget, in place of the 0.02% on held outputs used above.
+
+| Trial, function bench at tt | Newton iterations | Held output at 0.70 us (mV) |
+|---|---|---|
+| CI run: reltol 1e-3, xtrtol 3, 2 ns step cap | 36,570 | 43.8514 |
+| abstol 1e-10 | 36,195 | 43.8514 |
+| abstol 1e-9 | 35,835 | 43.8514 |
+| vntol 1e-5 | 36,332 | 43.8514 |
+| abstol 1e-10 and vntol 1e-5 | 35,871 | 43.8514 |
+| reltol 2e-3 | 33,397 | 43.8918 |
+| reltol 2e-3, xtrtol 4 | 32,171 | 43.8628 |
+| reltol 2e-3, xtrtol 4, itl4 6 or 20 | 32,171 | 43.8628 |
+
+abstol, vntol and itl4 changed almost nothing, so the rejected time points come from the
+truncation-error test and not from Newton iterations that fail to converge. A 2 ns step cap
+alone on the orthogonal bench (seed 1) cut its accepted time points from 7,913 to 7,542 but not
+its Newton iterations (38,531 against 38,322). Every whole-circuit bench now runs with reltol
+2e-3, xtrtol 4 and the 2 ns cap:
+
+| Bench at tt | Newton iterations, before and after | Figures, before and after |
+|---|---|---|
+| function | 36,570 and 32,171 | both decisions correct in both |
+| power | 36,570 and 32,171 | analog part 0.3194 and 0.3226 mW |
+| orthogonal, seed 1 | 38,322 and 33,796 | residual 0.175% and 0.182% |
+| supply | 49,506 and 41,941 | error 0.0995 and 0.1012 mV |
+| transfer, read earlier as below | 85,564 and 63,225 | gain 0.8777 and 0.8780, linearity 0.036% and 0.052%, headroom 287.5 and 286.8 mV |
+
+The transfer bench read each output where HOLD falls and so ran to 2.52 us. It now reads eight
+chips into HOLD, as the orthogonal bench does, and stops at 2.22 us. On the CI run's own
+waveforms the earlier read moved the gain by +0.0001 at tt and slow_cold and by +0.0010 at
+fast_hot, where the output droops 0.13% over the rest of the HOLD window, and the linearity by at
+most 0.01 points. That droop is no longer in the gain figure, and it is far inside the gain's
+margin.
