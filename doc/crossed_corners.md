@@ -47,9 +47,10 @@ the position-dependent part of the gain.
 All figures are from the schematic (xschem leaf cells with estimated wire loads). The first
 run is the design as it stood when the crossed corners were first run, from
 `signoff sim signoff/crossed.toml BENCH --corner CORNER` on each bench. The final figures are
-from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-20 (13:07, commit
-d26d018), which ended in SIGNOFF PASS. Between the two, the three mends below went in, and the
-phase and ZERO line estimates grew from 700 um to the drawn bank's 1550 um.
+from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-20 (19:15, commit
+b486057), which ended in SIGNOFF PASS. Between the two, the three mends below went in, the
+phase and ZERO line estimates grew from 700 um to the drawn bank's 1550 um, and the crossbar
+switches narrowed from 0.5 um to 0.3 um.
 
 | Row (own) | Limit | Corner | First run | Final |
 |---|---|---|---|---|
@@ -57,10 +58,10 @@ phase and ZERO line estimates grew from 700 um to the drawn bank's 1550 um.
 | strobe_margin (ns) | >= 0 | slow_cold_high | **-0.026** | 0.022 |
 | strobe_margin (ns) | >= 0 | fast_hot_low, tt_wcs, tt_bcs | 0.322, 0.462, 0.295 | 0.368, 0.509, 0.343 |
 | reopen (mV) | <= 100 | worst, slow_cold_high | 45 | 17 |
-| droop (% of full scale) | <= 0.1 | fast_hot_low | **0.647** | 0.042 |
+| droop (% of full scale) | <= 0.1 | fast_hot_low | **0.647** | 0.038 |
 | line_settling (ns) | <= 1 | slow_cold_high, fast_hot_low, tt_wcs, tt_bcs | **1.053, 1.000, 1.112, 1.112** | 0.624, 0.595, 0.657, 0.657 |
-| noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 263 |
-| noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 263, 238 |
+| noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 262 |
+| noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 262, 237 |
 | comparator_offset (mV) | -1 to 1 | worst | -0.0012 | -0.0025 |
 
 The droop row is judged at fast_hot_low only, because the held cell leaks only with fast

@@ -54,24 +54,26 @@ starts at the third rising clock edge after RST_N rises.
 
 Worst value over tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast_hot
 (ff, 1.32 V, 85 C, bcs passives), from `bash .ci/run` in a clean clone started on 2026-12-20 at
-13:07 (commit d26d018). The README gives each corner's value.
+19:15 (commit b486057). The README gives each corner's value.
 
 | Figure | Specification | Worst | Source |
 |---|---|---|---|
 | correct decisions, four users at +/-50 mV | 2 of 2 | 2 of 2 | extracted bank |
-| correlation gain G | >= 0.75, within +/-6% of tt | 0.866 to 0.880 (tt 0.878) | extracted bank |
-| linearity | <= 1% of full scale | 0.42% (slow_cold) | extracted bank |
-| orthogonal residual, untrimmed, 8 seeds | <= 1% | 0.23% | extracted bank, mismatch |
+| correlation gain G | >= 0.75, within +/-6% of tt | 0.865 to 0.891 (tt 0.885) | extracted bank |
+| linearity | <= 1% of full scale | 0.40% (fast_hot) | extracted bank |
+| orthogonal residual, untrimmed, 8 seeds | <= 1% | 0.21% | extracted bank, mismatch |
 | supply error, 50 mVpp ripple on VDRV | <= 0.5 mV | 0.12 mV (fast_hot), one ripple phase | extracted bank |
-| input-referred noise | <= 400 uV rms | 271 uV rms (fast_hot) | estimate on the extracted bank |
+| input-referred noise | <= 400 uV rms | 270 uV rms (fast_hot) | estimate on the extracted bank |
 | comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.62 mV | schematic, mismatch |
-| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.937 mW at tt | extracted bank and synthesised sequencer |
-| follower source headroom at +200 mV | | 177 mV (slow_cold) | extracted bank |
-| extracted gain (stretch) | >= 0.9 | 0.866, not met | extracted bank |
+| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.941 mW at tt | extracted bank and synthesised sequencer |
+| follower source headroom at +200 mV | | 179 mV (slow_cold) | extracted bank |
+| extracted gain (stretch) | >= 0.9 | 0.865, not met | extracted bank |
 | dynamic range | >= 55 dB (stretch) | not measured | needs the model |
 
-The gain figures are about 0.3% high because of the whole-circuit solver tolerances, as
-`doc/failures.md` explains. The sequencer's share of the power comes from Yosys and OpenSTA on the
+The gain figures are about 0.1% high because of the whole-circuit solver tolerances, as
+`doc/failures.md` explains. At fast_hot the transfer bench's two positive outputs, both from bank
+A, read about 2.7 mV below the line through bank B's two negative ones, which sets the 0.40%
+linearity there. Its cause is not found yet. The sequencer's share of the power comes from Yosys and OpenSTA on the
 kit's typical Liberty with the activity of the same stimulus, not yet from a routed netlist.
 
 The CI run's supply figure is taken with one ripple edge on bank A's share edge (phase 0 below).
@@ -106,16 +108,20 @@ is the mirror of its P half. B is the MIM's top plate and T its Metal5 plate, so
 at VCM in hold, lies between B and everything below it. BUSP and BUSN run side by side on Metal3
 with a VSS shield between them, and the gate rows cross them on Metal4. Each dummy ties its
 plates to VCM and its gates to VSS, in the schematic as in the layout, so no plate floats in an
-operating point. `signoff run signoff/bank.toml` in the CI run above gave no DRC error in the
-kit's KLayout deck, an LVS match, and a C-only extraction. The share ratio of the extracted bank
-onto an estimated 150 fF follower input is:
+operating point. The crossbar switches are 0.3 um wide, to keep their junction capacitance on B
+and the buses small. `signoff run signoff/bank.toml` in the CI run above gave no DRC error in the kit's
+KLayout deck, an LVS match, and a C-only extraction. The share ratio of the extracted bank onto
+the bus's load in the whole circuit (the follower with its 200 fF ADC loads, the 25 fF FOL wire
+estimate and the other bank at rest with SEL off) is:
 
 | Corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| r, bus over sampled differential | 0.881 | 0.891 | 0.869 |
+| r, bus over sampled differential | 0.901 | 0.931 | 0.885 |
 
 The project's own limit is 0.88, set to keep the correlation gain at 0.85 or more with a follower
-gain near 0.97. fast_hot misses it after three layout attempts, and the row stays open.
+gain near 0.97. It is met at every corner. The first drawn bank, with 0.5 um crossbar switches
+and an estimated 150 fF in place of the follower, shared 0.869 at fast_hot, and
+`doc/failures.md` records the four attempts.
 
 ## Own rows
 
@@ -125,7 +131,7 @@ These rows are the project's, in `signoff/correlator.toml`, from the same CI run
 |---|---|---|---|
 | settling error of one cell | <= 0.05% | 0.028% (slow_cold) | track |
 | strobe margin before the next chip's PH1E | >= 0 ns | 0.255 ns (fast_hot) | strobe |
-| held-sample loss, cell 0 less cell 63 | <= 0.1% of full scale | 0.044% (fast_hot) | droop |
+| held-sample loss, cell 0 less cell 63 | <= 0.1% of full scale | 0.040% (fast_hot) | droop |
 | ZERO line to 90% | <= 1 ns | 0.80 ns (slow_cold) | line |
 
 Each block's shortest bench also ran at the crossed corners (ss at 1.32 V and -40 C, ff at

@@ -97,7 +97,11 @@ takes over an hour. On the track bench's cell, those settings give a held sample
 to the input than the fine-step reference (5 ps, relative tolerance 1e-4), which reads the SE
 injection term as -0.78 mV on a 200 mV chip. The settings therefore read the gain about 0.3% high.
 A charge tolerance of 1e-11 C was tried and refused, because the sample after the opposite chip
-and the repeat sample then differed by 0.034%.
+and the repeat sample then differed by 0.034%. With the cheaper settings that the whole-circuit
+decks took later (relative tolerance 2e-3 and a 2 ns step cap, below), the same cell in its
+current design reads the repeat sample 0.18 mV closer to the input than the reference, against
+0.36 mV with the old settings, so the gains read about 0.1% high. Its two samples then differ by
+0.039% instead of 0.004%, a step error that each cell draws afresh.
 
 **Supply figure taken for a lost unit.** The supply bench read 0.0001 mV at slow_cold, and the
 sign-off tool failed the row as a figure that seems to lack its unit prefix. The figure is right:
@@ -248,3 +252,17 @@ waveforms the earlier read moved the gain by +0.0001 at tt and slow_cold and by 
 fast_hot, where the output droops 0.13% over the rest of the HOLD window, and the linearity by at
 most 0.01 points. That droop is no longer in the gain figure, and it is far inside the gain's
 margin.
+
+In the CI run of commit b486057, with the 0.3 um crossbar of attempt 4, function took 19.5
+CPU-minutes at tt, transfer 37.4 to 39.0, supply 21.0 to 22.0 and the whole `.ci/run` 61.9
+minutes. The trials compared the figures at tt only.
+
+**The other configurations beside the correlator.** With every solver change above, a CI run
+started `signoff/bank.toml`, `signoff/crossed.toml` and the tests at a lower priority beside the
+correlator, so that they would use the cores that its last runs leave idle. They slowed each
+iteration of the correlator's runs by about 10% all the same (function at tt took 21.5
+CPU-minutes for 32,127 iterations, against 19.5 in the next run), and the bank's share-ratio run
+at slow_cold, starved of CPU, hit signoff's 30-minute wall-clock time-out, which failed the bank's
+sign-off. That run was stopped. `.ci/run` now starts the three only once fewer than seven of the
+correlator's simulations have been left for three polls in a row, at normal priority, and the
+next run took 61.9 minutes with every configuration passing or open only on its pending rows.
