@@ -60,10 +60,11 @@ and -43.86 mV).
 
 The supply error is measured with one ripple edge on bank A's share edge, the CI run's one
 phase. On the first cut's symmetric schematic it read about 0.1 uV, because the ripple moved both
-held outputs together. The drawn bank is not exactly symmetric (for example, the far-bus stubs of a cell's two
-halves sit at different heights), and the extracted bank reads 0.08 to 0.12 mV, a quarter of the
-limit. `make supply_sweep` ran eight ripple phases at tt on the extracted bank and read 0.0995
-to 0.0999 mV, worst at 90 degrees from the share edge (the datasheet has the table).
+held outputs together. The drawn bank is not exactly symmetric (for example, the far-bus stubs of
+a cell's two halves sit at different heights), and the extracted bank reads 0.08 to 0.12 mV, a
+quarter of the limit. `make supply_sweep` ran eight ripple phases at tt on the extracted bank of
+the same commit (2026-12-20, 20:19) and read 0.0970 to 0.0973 mV, worst at 270 degrees from the
+share edge (the datasheet has the table).
 
 The power is 0.323 mW from VDD and VDRV in the bench (0.256 mW on the first cut's schematic) and
 0.618 mW for the sequencer from its synthesised netlist. The matched output of the orthogonal

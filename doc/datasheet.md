@@ -78,25 +78,28 @@ kit's typical Liberty with the activity of the same stimulus, not yet from a rou
 
 The CI run's supply figure is taken with one ripple edge on bank A's share edge (phase 0 below).
 `make supply_sweep` ran the supply bench at eight ripple phases at tt on the extracted bank
-(2026-12-20, 14:33, same commit as the CI run), with the phase counted from the share edge:
+(2026-12-20, 20:19, same circuit as the CI run, commit b486057), with the phase counted from the
+share edge:
 
 | Corner | ripple_shift (s) | Phase (deg) | Figure (mV) |
 |---|---|---|---|
-| tt | 0 | 0.0 | 0.0995 |
-| tt | 1.25e-08 | 45.0 | 0.0995 |
-| tt | 2.5e-08 | 90.0 | 0.0999 |
-| tt | 3.75e-08 | 135.0 | 0.0999 |
-| tt | 5e-08 | 180.0 | 0.0999 |
-| tt | 6.25e-08 | 225.0 | 0.0999 |
-| tt | 7.5e-08 | 270.0 | 0.0997 |
-| tt | 8.75e-08 | 315.0 | 0.0995 |
+| tt | 0 | 0.0 | 0.0972 |
+| tt | 1.25e-08 | 45.0 | 0.0971 |
+| tt | 2.5e-08 | 90.0 | 0.0971 |
+| tt | 3.75e-08 | 135.0 | 0.0971 |
+| tt | 5e-08 | 180.0 | 0.0971 |
+| tt | 6.25e-08 | 225.0 | 0.0970 |
+| tt | 7.5e-08 | 270.0 | 0.0973 |
+| tt | 8.75e-08 | 315.0 | 0.0973 |
 
-Worst: 0.0999 mV at tt, ripple_shift = 2.5e-08 s.
+Worst: 0.0973 mV at tt, ripple_shift = 7.5e-08 s.
 
-The error hardly moves with the phase, 0.0995 to 0.0999 mV, which suggests that most of it is the
-extracted bank's own offset with zero input rather than the ripple. The worst phase is 90 degrees,
-0.4 uV above the CI run's phase. signoff's tables call these rows "schematic" because the blocks
-beside the bank stay schematic; the bank in each of these runs is the extracted one.
+The error hardly moves with the phase, 0.0970 to 0.0973 mV, which suggests that most of it is the
+extracted bank's own offset with zero input rather than the ripple. The worst phases are 270 and
+315 degrees, 0.1 uV above the CI run's phase. The first drawn bank (commit d26d018, 0.5 um
+crossbar, older solver settings) read 0.0995 to 0.0999 mV in the same sweep. signoff's tables
+call these rows "schematic" because the blocks beside the bank stay schematic; the bank in each
+of these runs is the extracted one.
 
 ## Drawn bank
 
