@@ -54,9 +54,12 @@ and 30 fF to each other, and the crossbar switches are 0.3 um wide to keep their
 on B and the buses. The bank shares 0.885 to 0.931 of the sampled differential onto its load in
 the whole circuit. The linearity at fast_hot grew from 0.041% (commit d26d018, 0.5 um crossbar,
 the older solver settings) to 0.395%, still inside the 1% limit: bank A's two positive outputs
-read about 2.7 mV below the line through bank B's two negative ones, at tt they do not, and the
-cause is not found yet. The function bench's held outputs at fast_hot show no such step (43.65
-and -43.86 mV).
+read about 2.7 mV below the line through bank B's two negative ones, and at tt they do not. A
+rerun of the CI run's fast_hot transfer deck with the older solver settings (reltol 1e-3,
+xtrtol 3, 0.5 ns step cap, outside CI) read 174.83, -87.65, 43.65 and -175.04 mV, a gain of
+0.875 and a linearity of 0.031%. The step therefore comes from the cheaper settings, which were
+compared at tt only, and the transfer bench's fast_hot gain and linearity above are off by
+-1.1% and +0.36 points. The transfer bench's settings are to be chosen again at every corner.
 
 The supply error is measured with one ripple edge on bank A's share edge, the CI run's one
 phase. On the first cut's symmetric schematic it read about 0.1 uV, because the ripple moved both

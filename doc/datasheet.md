@@ -73,7 +73,9 @@ Worst value over tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives) a
 The gain figures are about 0.1% high because of the whole-circuit solver tolerances, as
 `doc/failures.md` explains. At fast_hot the transfer bench's two positive outputs, both from bank
 A, read about 2.7 mV below the line through bank B's two negative ones, which sets the 0.40%
-linearity there. Its cause is not found yet. The sequencer's share of the power comes from Yosys and OpenSTA on the
+linearity there. With the older solver settings the same deck read a gain of 0.875 and a
+linearity of 0.031% (outside CI), so the step comes from the cheaper settings and these two
+fast_hot figures are off by -1.1% and +0.36 points. The sequencer's share of the power comes from Yosys and OpenSTA on the
 kit's typical Liberty with the activity of the same stimulus, not yet from a routed netlist.
 
 The CI run's supply figure is taken with one ripple edge on bank A's share edge (phase 0 below).

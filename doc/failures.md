@@ -255,7 +255,13 @@ margin.
 
 In the CI run of commit b486057, with the 0.3 um crossbar of attempt 4, function took 19.5
 CPU-minutes at tt, transfer 37.4 to 39.0, supply 21.0 to 22.0 and the whole `.ci/run` 61.9
-minutes. The trials compared the figures at tt only.
+minutes. The trials compared the figures at tt only, and that was not enough: at fast_hot the
+transfer bench read bank A's two positive outputs about 3 mV low (171.49 and 40.81 mV), a gain of
+0.865 and a linearity of 0.395%. The same deck with reltol 1e-3, xtrtol 3 and the 0.5 ns cap
+(outside CI) read 174.83, -87.65, 43.65 and -175.04 mV, a gain of 0.875 and a linearity of
+0.031%, and took 76,578 Newton iterations against 62,299. The function bench at fast_hot moved by
+only 0.03% between the two settings. The transfer bench's settings are to be chosen again with
+every corner compared.
 
 **The other configurations beside the correlator.** With every solver change above, a CI run
 started `signoff/bank.toml`, `signoff/crossed.toml` and the tests at a lower priority beside the
