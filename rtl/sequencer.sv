@@ -7,7 +7,8 @@
 // The bank that samples stores each code chip in its own sign register while
 // the other bank shares, decides, holds and resets the symbol before, and the
 // two swap at every symbol boundary. Phase outputs are registered from the
-// next count so that they switch glitch-free on the clock edge.
+// next count so that they switch glitch-free on the clock edge. BANK alone
+// switches on the falling edge of chip 63, half a chip early (see below).
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -119,18 +120,19 @@ module sequencer (
   // row, bank and first-symbol flag, clocked at reset release and symbol ends
   logic [5:0] row_q;
   logic       primed;
+  logic       bank_q;
 
   assign gate_enable[SYMBOL_GATE] = !running || symbol_end;
 
   always_ff @(posedge gated_clk[SYMBOL_GATE] or negedge reset_release)
     if (!reset_release) begin
       row_q  <= 6'd0;
-      bank   <= 1'b0;
+      bank_q <= 1'b0;
       primed <= 1'b0;
     end else begin
       row_q <= row;
       if (running) begin
-        bank   <= ~bank;
+        bank_q <= ~bank_q;
         primed <= 1'b1;
       end
     end
@@ -148,10 +150,20 @@ module sequencer (
   logic       b_shares;
 
   assign chip_next   = running ? chip + 6'd1 : 6'd0;
-  assign bank_next   = bank ^ symbol_end;
+  assign bank_next   = bank_q ^ symbol_end;
   assign primed_next = primed | symbol_end;
   assign a_shares    = primed_next & bank_next;
   assign b_shares    = primed_next & ~bank_next;
+
+  // The drivers' phase generator gates its clock window with BANK three stages
+  // before PH1E, so BANK must settle well before chip 0's window opens. Switched
+  // with the strobes, 1.5 ns after the rising edge at the slow corner, it raced
+  // that window and left a runt on the old bank's S and SE of cell 0. On the
+  // falling edge of chip 63 it comes after that chip's sample instant and half a
+  // chip before chip 0's window.
+  always_ff @(negedge clk or negedge reset_release)
+    if (!reset_release) bank <= 1'b0;
+    else                bank <= bank_next;
 
   // phase windows of the sharing bank
   logic select_window, reset_off_window, zero_window, share_window;
@@ -214,8 +226,8 @@ module sequencer (
   // need no reset because the share registers mask XP and XN.
   logic [127:0] sign;
 
-  assign gate_enable[BANK_A_GATE] = running && !bank;
-  assign gate_enable[BANK_B_GATE] = running && bank;
+  assign gate_enable[BANK_A_GATE] = running && !bank_q;
+  assign gate_enable[BANK_B_GATE] = running && bank_q;
 
   for (genvar group = 0; group < 16; group++) begin : sign_group
     logic       bank_clk;

@@ -258,8 +258,9 @@ COSIM_OUTPUTS = ([f"strobe_n{i}" for i in range(63, -1, -1)] + ["bank"]
                  + [f"{name}_n{i}" for name in ("xp_a", "xn_a", "xp_b", "xn_b")
                     for i in range(63, -1, -1)]
                  + "zero_a zero_b rst_a rst_b sel_a sel_b cmp_clk bit_out bit_valid hold".split())
+# BANK switches on the falling edge of chip 63, half a chip before the symbol boundary
 COSIM_EDGES = (("strobe_n0", "fall", 0), ("strobe_n31", "fall", 31), ("strobe_n32", "fall", 32),
-               ("sel_a", "rise", 64))
+               ("bank", "rise", 63.5), ("sel_a", "rise", 64))
 COSIM_WATCH = [name for name, _, _ in COSIM_EDGES] + [f"xp_a_n{i}" for i in range(64)]
 
 
