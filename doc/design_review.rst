@@ -104,8 +104,9 @@ named as such, and their covering runs stand in ``signoff/pending``.
      - breaks the held output for an ADC that samples on HOLD's fall
      - HOLD is high for chips 16 to 61, so the output stays valid for a full chip after HOLD
        falls.
-     - ``transfer`` takes every output at HOLD's falling edge, so its gain and linearity
-       rows would move with a disturbed value; ``test_sequencer.py`` checks the HOLD window.
+     - ``test_sequencer.py`` checks the HOLD window. (The ``transfer`` bench took every
+       output at HOLD's falling edge until its runs were made cheaper; it now reads eight
+       chips into HOLD.)
 
 The first cut was then read as a whole (leaf netlists, levels, benches, sequencer and the
 function waveform at tt), and the plan for the drawn bank was read once more. These findings
@@ -207,6 +208,17 @@ and their fixes follow.
      - breaks the power row
      - The flow runs in the build, before ``signoff run``.
      - Comes with the flow, which is not built yet.
+   * - S2
+     - The plan gives BANK the strobes' budget (1.5 ns after CLK at the slow corner), but the
+       phase generator gates its clock window with BANK three stages before PH1E. In the
+       whole circuit at slow_cold, bank A's S and SE of cell 0 rose 0.55 to 1.05 V at chip 0
+       of the next symbol and the cell took part of the new chip, which moved bank A's
+       outputs by 2 to 3 mV from one solver setting to the next.
+     - breaks the gain and linearity rows at slow_cold and fast_hot
+     - The sequencer switches BANK on the falling edge of chip 63, half a chip before
+       chip 0's window.
+     - ``bank_switch`` bench (row ``bank_switch``, BANK 1 ns beyond its budget) at every
+       corner; ``test_sequencer.py`` checks BANK's edge under d_cosim.
 
 Departures from the plan
 ------------------------
@@ -220,3 +232,6 @@ HOLD is high for chips 16 to 61 instead of 16 to 62 (case S1).
 
 The chip counter is two one-hot rings of eight rather than a binary counter, so each strobe is
 one gate behind two flip-flops and reaches the drivers within the 1.1 ns budget.
+
+BANK switches on the falling edge of chip 63, not with the strobes on the rising edge of
+chip 0 (case S2).

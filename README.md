@@ -21,45 +21,50 @@ the 200 fF ADC load, a StrongARM comparator decides the bit, and a SystemVerilog
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` in a clean clone with empty HOME, started
-on 2026-12-20 at 19:15 (commit b486057), which ran `signoff run` on `signoff/correlator.toml`,
+on 2026-12-21 at 01:09 (commit b51c9fa), which ran `signoff run` on `signoff/correlator.toml`,
 `signoff/bank.toml` and `signoff/crossed.toml`. In the whole-circuit benches (function,
 transfer, orthogonal, supply, power) and the noise bench, both banks are the drawn bank's
 C-only extraction and every other block is its schematic with estimated wire loads; the table
-marks these "extracted bank". The block benches (comparator, track, strobe, droop, line) use
+marks these "extracted bank". The block benches (comparator, track, strobe, bank_switch, droop, line) use
 schematics only. Nothing comes from the real-number model, which is not built yet. signoff's
 own tables call every row "schematic" because the blocks beside the bank stay schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | decisions correct of two, four users at +/-50 mV | 2 | 2 | 2 | 2 | function | extracted bank |
-| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.885 | 0.891 (+0.8%) | 0.865 (-2.2%) | transfer | extracted bank |
-| deviation from a line (% of full scale) | <= 1 | 0.053 | 0.191 | 0.395 | transfer | extracted bank |
+| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.885 | 0.891 (+0.8%) | 0.875 (-1.1%) | transfer | extracted bank |
+| deviation from a line (% of full scale) | <= 1 | 0.054 | 0.193 | 0.028 | transfer | extracted bank |
 | follower source VSD - VDSAT at +200 mV (mV) | >= 100 (own) | 289 | 179 | 474 | transfer | extracted bank |
 | orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.21, median 0.11 | | | orthogonal | extracted bank, mismatch |
 | supply error with VDRV ripple (mV) | <= 0.5 | 0.097 | 0.080 | 0.116 | supply | extracted bank |
 | input-referred noise, estimate (uV rms) | <= 400 | 242 | 219 | 270 | noise | extracted bank |
 | comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.62 | | | comparator | schematic, mismatch |
-| power with the sequencer (mW) | <= 1.5 | 0.941 | | | power | extracted bank |
+| power with the sequencer (mW) | <= 1.5 | 0.949 | | | power | extracted bank |
 | settling of one cell (%) | <= 0.05 (own) | 0.00004 | 0.0284 | 0.000002 | track | schematic |
 | strobe margin before PH1E (ns) | >= 0 (own) | 0.426 | 0.342 | 0.255 | strobe | schematic |
+| old bank's cell 0 gates at the bank switch, BANK 1 ns late (mV) | <= 100 (own) | 0.21 | 0.13 | 0.37 | bank_switch | schematic |
 | held-sample loss, cell 0 less cell 63 (% of full scale) | <= 0.1 (own) | 0.0003 | 0 | 0.040 | droop | schematic |
 | ZERO line to 90% (ns) | <= 1 (own) | 0.657 | 0.804 | 0.501 | line | schematic |
 | bank's share ratio r (V/V) | >= 0.88 (own) | 0.901 | 0.931 | 0.885 | bank_ratio | extracted bank |
-| extracted gain, stretch (V/V) | >= 0.9 | 0.885 | 0.891 | 0.865 | transfer | extracted bank |
+| extracted gain, stretch (V/V) | >= 0.9 | 0.885 | 0.891 | 0.875 | transfer | extracted bank |
 
 Every row of the specification that is built is met, and so are the project's own rows. The
 correlation gain meets the specification's 0.75 with room but not the stretch row's 0.9. It was
 0.913 at tt on the first cut's schematic. The drawn bank's buses carry about 140 fF each to VSS
 and 30 fF to each other, and the crossbar switches are 0.3 um wide to keep their junctions small
 on B and the buses. The bank shares 0.885 to 0.931 of the sampled differential onto its load in
-the whole circuit. The linearity at fast_hot grew from 0.041% (commit d26d018, 0.5 um crossbar,
-the older solver settings) to 0.395%, still inside the 1% limit: bank A's two positive outputs
-read about 2.7 mV below the line through bank B's two negative ones, and at tt they do not. A
-rerun of the CI run's fast_hot transfer deck with the older solver settings (reltol 1e-3,
-xtrtol 3, 0.5 ns step cap, outside CI) read 174.83, -87.65, 43.65 and -175.04 mV, a gain of
-0.875 and a linearity of 0.031%. The step therefore comes from the cheaper settings, which were
-compared at tt only, and the transfer bench's fast_hot gain and linearity above are off by
--1.1% and +0.36 points. The transfer bench's settings are to be chosen again at every corner.
+the whole circuit.
+
+Until commit b51c9fa the sequencer switched BANK with the strobes, and the phase generator's
+bank gate raced its clock window: at chip 0 of each symbol a runt on bank A's S and SE of cell 0
+let that cell take part of the new chip (case S2 of `doc/design_review.rst`). Its height followed
+the time steps, so bank A's outputs at slow_cold and fast_hot moved by 2 to 3 mV from one solver
+setting to the next, and the CI run of commit b486057 read a linearity of 0.395% and a gain of
+0.865 at fast_hot. BANK now switches on the falling edge of chip 63, half a chip before the new
+bank's first window, and the `bank_switch` bench holds the old bank's gates under 0.4 mV with
+BANK 1 ns later still. At fast_hot the CI run above read 174.89, -87.60, 43.62 and -174.97 mV on
+the four symbols, where a run of the old deck with reltol 5e-4 (outside CI) had read 174.87,
+-87.66, 43.66 and -175.06 mV. `doc/failures.md` gives every trial.
 
 The supply error is measured with one ripple edge on bank A's share edge, the CI run's one
 phase. On the first cut's symmetric schematic it read about 0.1 uV, because the ripple moved both
@@ -87,28 +92,34 @@ so the gains above are about 0.1% high (see `doc/failures.md`).
 ## CPU time
 
 CPU time of one single-thread ngspice run of each bench (the total analysis time of ngspice's
-`rusage all`, printed in each run's `run.log`), in the CI run above, where the correlator's runs
-kept all eight cores busy for its first 40 minutes.
+`rusage all`, printed in each run's `run.log`), in the CI run above.
 
 | Bench | Runs in CI | One run (CPU-min) | Newton iterations (accepted points) | CPU in CI (min) | Aim (CPU-min a run) |
 |---|---|---|---|---|---|
-| function | 3 corners | 19.5 tt, 20.0 slow_cold, 19.1 fast_hot | 32,127 (6,207) at tt | 59 | 20 at tt |
-| transfer | 3 corners | 37.4 tt, 39.0 slow_cold, 37.5 fast_hot | 63,182 (12,337) at tt | 114 | 40 |
-| orthogonal | 8 seeds at tt | 16.7 to 20.8 | 34,584 (6,613) at seed 2 | 157 | 20 |
-| supply | 3 corners | 21.0 tt, 21.7 slow_cold, 22.0 fast_hot | 41,962 (7,570) at tt | 65 | 25 |
-| power | tt | 16.3 | 32,127 (6,207) | 16 | 20 |
-| noise, comparator (30 seeds), track, strobe, droop, line; bank.toml; crossed.toml | once each | 0.1 to 3 a block run | | 7 | |
+| function | 3 corners | 21.8 tt, 22.6 slow_cold, 21.4 fast_hot | 32,093 (6,212) at tt | 66 | 20 at tt |
+| transfer | 3 corners | 43.3 tt, 44.7 slow_cold, 42.4 fast_hot | 63,100 (12,345) at tt | 130 | 40 |
+| orthogonal | 8 seeds at tt | 22.6 to 23.7 | 34,589 (6,617) at seed 2 | 186 | 20 |
+| supply | 3 corners | 29.8 tt, 30.1 slow_cold, 31.0 fast_hot | 42,020 (7,577) at tt | 91 | 25 |
+| power | tt | 23.3 | 32,093 (6,212) | 23 | 20 |
+| bank_ratio (`signoff/bank.toml`) | 3 corners | 3.2 to 3.4 | | 10 | |
+| noise, comparator (30 seeds), track, strobe, bank_switch, droop, line; crossed.toml | once each | not printed (the block decks do not call rusage) | | | |
 
-The whole `.ci/run` took 61.9 minutes on 8 cores (3,714 s, from installing the packages to the
-last test), against 82 minutes for commit d26d018 and 102 minutes for the first cut's schematic.
-Its ngspice runs took 417 CPU-minutes, 410 of them in the whole-circuit benches. Every aim is
-met except the orthogonal bench's 20 CPU-minutes, which four of its eight seeds miss by 0.06 to
-0.78. The seven orthogonal runs that ran while every core was busy took 19.2 to 20.8
-CPU-minutes, and the last one, with cores free, 16.7. `signoff/bank.toml` took 155 s for DRC, 7 s for LVS and 292 s for its bench at three
-corners.
+The whole `.ci/run` took 76.9 minutes on 8 cores (01:09:47 to 02:26:39, from its start to the
+end of its last run), over the aim of 75. The run of commit b486057 took 61.9 minutes with
+the same Newton iterations to within 0.5% in every whole-circuit bench (function 32,127 at tt,
+transfer 63,182, supply 41,962), so the CPU per iteration grew: by 12% in function at tt (40.7
+against 36.4 ms) while the correlator's own runs had the machine to themselves, and by 42% in
+supply at tt (42.6 against 30.0 ms). The three supply runs started 44 minutes in, ended last
+(02:23 to 02:27) and set the end; they shared the machine with `signoff/bank.toml`,
+`signoff/crossed.toml` and the tests from 02:02 to 02:10, and for their last 13 to 16 minutes
+with three transfer runs started outside CI at 02:10. Every aim of a run is missed in this run, although
+none of the iteration counts grew; the run of commit b486057 met all but the orthogonal one (its
+table is in the git history of this file). The whole run is to be repeated with nothing else on
+the machine. Its ngspice runs took 506 CPU-minutes, 497 of them in the whole-circuit benches.
+`signoff/bank.toml` took 35 s for DRC, 33 s for LVS and 426 s for its bench at three corners.
 
 signoff starts the runs in the order of the specification's rows, so the three supply runs start
-last, after 38 to 42 minutes, and set the end. `.ci/run` starts `signoff/bank.toml`,
+last, after 38 to 44 minutes, and set the end. `.ci/run` starts `signoff/bank.toml`,
 `signoff/crossed.toml` and the tests only once fewer than seven of the correlator's simulations
 are left. Started beside the first wave at a lower priority, they still slowed each iteration
 by about 10% (function at tt took 21.5 CPU-minutes for the same 32,127 iterations, in a run that
@@ -116,7 +127,8 @@ was then stopped), and they were starved until signoff's time-out failed a bank 
 
 Three changes cut the cost, each compared on every figure that its bench prints at tt with a
 run of ngspice on the CI run's own deck (`doc/failures.md` has every trial and the refused
-ones). The whole-circuit decks run with reltol 2e-3 instead of 1e-3 and xtrtol=4 instead of 3
+ones), and later at slow_cold and fast_hot for function, supply and transfer, where the
+transfer bench's spread led to the BANK race above. The whole-circuit decks run with reltol 2e-3 instead of 1e-3 and xtrtol=4 instead of 3
 (12 to 15% fewer Newton iterations), every one caps the time step at 2 ns instead of the 0.5 ns
 print step, and the transfer bench reads its outputs eight chips into HOLD and stops at 2.22 us
 instead of 2.52 us. The first cut's measurements put over 90% of the time in the PSP model of
@@ -201,11 +213,12 @@ slow_cold and 1.1 ns at tt and fast_hot (`benches/strobe_delay.spice`). The inpu
 | comparator | offset_mv | follower, comparator and loads, slow ramp trip search | 30 seeds at tt |
 | track | settle_error_pct | one cell with its driver slice and the phase generator, strobes `seq_delay` late, a full-scale chip after the opposite one | 3 corners |
 | strobe | strobe_margin_ns, reopen_mv | as track, strobe in one chip only: PH1E of the next chip against the strobe's end | 3 corners |
+| bank_switch | old_bank_mv | the phase generator and cell 0 of each bank with its slice: BANK hands chip 0 to the other bank and back, 1 ns later than its budget after the falling edge of the chip before | 3 corners |
 | droop | droop_pct | as strobe, a 200 mV chip held for 4 and for 67 chips (cells 63 and 0) | 3 corners |
 | line | line_settle_ns | line buffer driving one bank's ZERO line | 3 corners |
 | bank_ratio | r | the drawn bank (`signoff/bank.toml`): 64 cells sample one pattern and share onto the bus's load in the whole circuit, the follower with its ADC loads, the FOL wire estimate and the other bank at rest | 3 corners |
 
-`transfer.headroom_mv`, `track.settle_error_pct`, `strobe.strobe_margin_ns`, `droop.droop_pct`
-and `line.line_settle_ns` are the project's own rows in `signoff/correlator.toml`, and
+`transfer.headroom_mv`, `track.settle_error_pct`, `strobe.strobe_margin_ns`,
+`bank_switch.old_bank_mv`, `droop.droop_pct` and `line.line_settle_ns` are the project's own rows in `signoff/correlator.toml`, and
 `bank_ratio.r` in `signoff/bank.toml`. The others are the specification's. `make supply_sweep`
 runs the supply bench at eight ripple phases 12.5 ns apart and names the worst.

@@ -48,7 +48,8 @@ All figures are from the schematic (xschem leaf cells with estimated wire loads)
 run is the design as it stood when the crossed corners were first run, from
 `signoff sim signoff/crossed.toml BENCH --corner CORNER` on each bench. The final figures are
 from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-20 (19:15, commit
-b486057), which ended in SIGNOFF PASS. Between the two, the three mends below went in, the
+b486057), which ended in SIGNOFF PASS; the CI run of 2026-12-21 (01:09, commit b51c9fa) read the
+same figures and passed too. Between the two, the three mends below went in, the
 phase and ZERO line estimates grew from 700 um to the drawn bank's 1550 um, and the crossbar
 switches narrowed from 0.5 um to 0.3 um.
 
@@ -63,6 +64,12 @@ switches narrowed from 0.5 um to 0.3 um.
 | noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 262 |
 | noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 262, 237 |
 | comparator_offset (mV) | -1 to 1 | worst | -0.0012 | -0.0025 |
+
+The bank_switch bench came with commit b51c9fa, after the crossed corners had first been run. It
+is not in `signoff/crossed.toml`; a copy of that file with the bench added, run with
+`signoff sim ... bank_switch --corner CORNER` outside CI, read the old bank's cell 0 gates at
+0.24, 0.24, 0.20 and 0.22 mV at slow_cold_high, fast_hot_low, tt_wcs and tt_bcs, with BANK 1 ns
+later than its budget (limit 100 mV, as in `signoff/correlator.toml`).
 
 The droop row is judged at fast_hot_low only, because the held cell leaks only with fast
 transistors and hot. The noise bench here uses the bank's schematic, because this configuration

@@ -26,7 +26,9 @@ on its own pair of capacitors, signed by the code chip, while the other bank run
 | 63 | SEL, crossbar and ZERO off, RST on |
 
 HOLD ends one chip before the bank is reset, so an ADC that samples on HOLD's falling edge takes a
-settled value. Bank B does not share in symbol 0, so the first decision comes at chip 12 of
+settled value. Inside, the sequencer hands the next symbol to the other bank on the
+falling clock edge of chip 63, half a chip before that bank's first sampling window opens.
+Bank B does not share in symbol 0, so the first decision comes at chip 12 of
 symbol 1.
 
 The code chip of row r at chip n is the PN bit XOR the parity of (r AND n), with 1 meaning +1.
@@ -53,35 +55,34 @@ starts at the third rising clock edge after RST_N rises.
 ## Figures
 
 Worst value over tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast_hot
-(ff, 1.32 V, 85 C, bcs passives), from `bash .ci/run` in a clean clone started on 2026-12-20 at
-19:15 (commit b486057). The README gives each corner's value.
+(ff, 1.32 V, 85 C, bcs passives), from `bash .ci/run` in a clean clone started on 2026-12-21 at
+01:09 (commit b51c9fa). The README gives each corner's value.
 
 | Figure | Specification | Worst | Source |
 |---|---|---|---|
 | correct decisions, four users at +/-50 mV | 2 of 2 | 2 of 2 | extracted bank |
-| correlation gain G | >= 0.75, within +/-6% of tt | 0.865 to 0.891 (tt 0.885) | extracted bank |
-| linearity | <= 1% of full scale | 0.40% (fast_hot) | extracted bank |
+| correlation gain G | >= 0.75, within +/-6% of tt | 0.875 to 0.891 (tt 0.885) | extracted bank |
+| linearity | <= 1% of full scale | 0.19% (slow_cold) | extracted bank |
 | orthogonal residual, untrimmed, 8 seeds | <= 1% | 0.21% | extracted bank, mismatch |
 | supply error, 50 mVpp ripple on VDRV | <= 0.5 mV | 0.12 mV (fast_hot), one ripple phase | extracted bank |
 | input-referred noise | <= 400 uV rms | 270 uV rms (fast_hot) | estimate on the extracted bank |
 | comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.62 mV | schematic, mismatch |
-| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.941 mW at tt | extracted bank and synthesised sequencer |
+| power at 128 Mchip/s, sequencer included | <= 1.5 mW | 0.949 mW at tt | extracted bank and synthesised sequencer |
 | follower source headroom at +200 mV | | 179 mV (slow_cold) | extracted bank |
-| extracted gain (stretch) | >= 0.9 | 0.865, not met | extracted bank |
+| extracted gain (stretch) | >= 0.9 | 0.875, not met | extracted bank |
 | dynamic range | >= 55 dB (stretch) | not measured | needs the model |
 
 The gain figures are about 0.1% high because of the whole-circuit solver tolerances, as
-`doc/failures.md` explains. At fast_hot the transfer bench's two positive outputs, both from bank
-A, read about 2.7 mV below the line through bank B's two negative ones, which sets the 0.40%
-linearity there. With the older solver settings the same deck read a gain of 0.875 and a
-linearity of 0.031% (outside CI), so the step comes from the cheaper settings and these two
-fast_hot figures are off by -1.1% and +0.36 points. The sequencer's share of the power comes from Yosys and OpenSTA on the
+`doc/failures.md` explains. Before commit b51c9fa a race between BANK and the phase generator's
+clock window let bank A's cell 0 take part of the next chip, which put bank A's outputs 2 to 3 mV
+off at slow_cold and fast_hot (the CI run of commit b486057 read a linearity of 0.40% and a gain of
+0.865 at fast_hot); BANK now switches half a chip before the new bank's first window. The sequencer's share of the power comes from Yosys and OpenSTA on the
 kit's typical Liberty with the activity of the same stimulus, not yet from a routed netlist.
 
 The CI run's supply figure is taken with one ripple edge on bank A's share edge (phase 0 below).
 `make supply_sweep` ran the supply bench at eight ripple phases at tt on the extracted bank
-(2026-12-20, 20:19, same circuit as the CI run, commit b486057), with the phase counted from the
-share edge:
+(2026-12-20, 20:19, commit b486057, before BANK moved to the falling edge; the CI run above read
+the same 0.0972 mV at phase 0), with the phase counted from the share edge:
 
 | Corner | ripple_shift (s) | Phase (deg) | Figure (mV) |
 |---|---|---|---|
@@ -138,6 +139,7 @@ These rows are the project's, in `signoff/correlator.toml`, from the same CI run
 | strobe margin before the next chip's PH1E | >= 0 ns | 0.255 ns (fast_hot) | strobe |
 | held-sample loss, cell 0 less cell 63 | <= 0.1% of full scale | 0.040% (fast_hot) | droop |
 | ZERO line to 90% | <= 1 ns | 0.80 ns (slow_cold) | line |
+| old bank's cell 0 gates at the bank switch, BANK 1 ns late | <= 100 mV | 0.37 mV (fast_hot) | bank_switch |
 
 Each block's shortest bench also ran at the crossed corners (ss at 1.32 V and -40 C, ff at
 1.14 V and 85 C, tt with wcs and with bcs passives) through `signoff/crossed.toml`, which passed

@@ -33,6 +33,28 @@ toggled the bank register at reset release and left the sign bits unknown, becau
 clocks arrive a delta after the flip-flops have already changed. The power run now annotates
 typical SDF delays, and its trace then equals the RTL trace.
 
+**BANK raced the phase generator's clock window.** At slow_cold and fast_hot the transfer
+bench read bank A's outputs 2 to 3 mV apart from one solver setting to the next, while bank B's
+agreed within 0.4 mV (runs outside CI on the deck of the CI run of commit b486057, table under
+"Simulation cost"). A rerun at slow_cold that saved every capacitor node of bank A showed the
+64 sampled charges of two settings within 0.6 mV of each other, except cell 0: after ZERO its
+B plates differed by 136 mV. At chip 0 of the next symbol, when bank B takes STROBE_N0, bank A's
+S and SE of cell 0 rose in a runt, 0.55 V high with one setting and 1.05 V with the other, and
+the cell took part of the new chip. The sequencer switched BANK with the strobes, 1.5 ns after
+the rising edge at slow_cold, but the phase generator gates its clock window with BANK three
+stages before PH1E, where its delayed clock arrives as early; bank A's gate also waits for an
+inverter. The block bench `benches/bank_switch.sp` (the phase generator and cell 0 of each bank
+with its slice) read 0.6 mV on the old bank's gates with that timing at slow_cold, 61 mV with
+BANK 0.1 ns later and 587 mV with it 0.2 ns later, so the design had less than 0.1 ns to spare,
+and the whole circuit none. The sequencer now switches BANK on the falling edge of chip 63,
+after that chip's sample instant and half a chip before chip 0's window. With BANK a further
+1 ns late, bank_switch reads 0.13 to 0.37 mV at the three corners and 0.20 to 0.24 mV at the
+four crossed corners (`signoff sim`, outside CI), and its row of the project's own holds it
+under 100 mV. The d_cosim test of `tests/test_sequencer.py` checks BANK's edge. Not benched: a
+BANK that arrived before PH1 of chip 63 falls (0.18 to 0.27 ns after the falling edge) would end
+that chip's sample early, so the flow must give BANK a minimum delay; the benches delay every
+sequencer output by 1.1 or 1.5 ns.
+
 ## Sampling path
 
 **Held sample off by 0.35 to 0.46% against the chip.** When SE opens, MB's channel charge splits
@@ -255,13 +277,32 @@ margin.
 
 In the CI run of commit b486057, with the 0.3 um crossbar of attempt 4, function took 19.5
 CPU-minutes at tt, transfer 37.4 to 39.0, supply 21.0 to 22.0 and the whole `.ci/run` 61.9
-minutes. The trials compared the figures at tt only, and that was not enough: at fast_hot the
-transfer bench read bank A's two positive outputs about 3 mV low (171.49 and 40.81 mV), a gain of
-0.865 and a linearity of 0.395%. The same deck with reltol 1e-3, xtrtol 3 and the 0.5 ns cap
-(outside CI) read 174.83, -87.65, 43.65 and -175.04 mV, a gain of 0.875 and a linearity of
-0.031%, and took 76,578 Newton iterations against 62,299. The function bench at fast_hot moved by
-only 0.03% between the two settings. The transfer bench's settings are to be chosen again with
-every corner compared.
+minutes. The trials had compared the figures at tt only. Rerun at slow_cold and fast_hot with the
+older settings (ngspice on that CI run's decks, outside CI, up to eleven runs sharing the eight
+cores), the function bench's held output at 0.70 us moved by 0.03% (44.6273 against 44.6393 mV
+at slow_cold, 43.6564 against 43.6453 mV at fast_hot) and the supply error by at most 0.0011 mV
+(0.0809 against 0.0801 mV, 0.1171 against 0.1160 mV). The transfer bench did not settle on one
+reading:
+
+| Transfer bench, settings | slow_cold: outputs (mV), gain, linearity (%) | fast_hot: outputs (mV), gain, linearity (%) |
+|---|---|---|
+| CI run: reltol 2e-3, xtrtol 4, 2 ns cap | outputs not kept; 0.8915, 0.191 | 171.49, -87.59, 40.81, -174.95; 0.8649, 0.395 |
+| reltol 2e-3, xtrtol 4, 0.5 ns cap | | 171.97, -87.59, 41.28, -174.88; 0.8662, 0.317 |
+| reltol 2e-3, xtrtol 3, 2 ns cap | | 172.24, -87.63, 40.95, -175.07; 0.8670, 0.495 |
+| reltol 1e-3, xtrtol 4, 2 ns cap | 178.62, -88.97, 42.40, -178.88; 0.8918, 0.912 | 174.84, -87.63, 43.66, -175.11; 0.8749, 0.022 |
+| reltol 1e-3, xtrtol 3, 2 ns cap | 178.36, -88.85, 44.35, -178.62; 0.8919, 0.214 | |
+| reltol 1e-3, xtrtol 3, 0.5 ns cap | 175.91, -88.91, 44.30, -178.54; 0.8860, 0.414 | 174.84, -87.65, 43.65, -175.04; 0.8748, 0.031 |
+| reltol 5e-4, xtrtol 3, 0.5 ns cap | 178.46, -88.92, 44.37, -178.63; 0.8922, 0.181 | 174.87, -87.66, 43.66, -175.06; 0.8749, 0.031 |
+
+Bank B's outputs (the second and fourth) agreed within 0.4 mV, while one or the other of bank
+A's fell 2 to 3 mV low with some settings and not with tighter or looser ones. That was no
+tolerance to be chosen but the runt of the BANK race ("Sequencer and its simulation"), whose
+height followed the time steps.
+
+With BANK on the falling edge of chip 63 (commit b51c9fa), the CI run of 2026-12-21 (01:09), with
+the CI settings, read 178.31, -88.83, 44.34 and -178.51 mV at slow_cold (gain 0.8915, linearity
+0.193%) and 174.89, -87.60, 43.62 and -174.97 mV at fast_hot (0.8747, 0.028%), each output within
+0.15 mV of the reltol 5e-4 runs in the table.
 
 **The other configurations beside the correlator.** With every solver change above, a CI run
 started `signoff/bank.toml`, `signoff/crossed.toml` and the tests at a lower priority beside the
