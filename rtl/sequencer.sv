@@ -53,7 +53,7 @@ module sequencer (
   // Latch-based gates (latch open while the clock is low, then AND), the same
   // function as the kit's sg13g2_lgcp_1. Only the reset synchroniser, the
   // running flag, the low counter ring and the LFSR (27 flip-flops) see every
-  // clock edge.
+  // rising clock edge, and the BANK flip-flop every falling one.
   logic [4:0] gate_enable;
   logic [4:0] gated_clk;
 

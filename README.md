@@ -74,9 +74,10 @@ quarter of the limit. `make supply_sweep` ran eight ripple phases at tt on the e
 the same commit (2026-12-20, 20:19) and read 0.0970 to 0.0973 mV, worst at 270 degrees from the
 share edge (the datasheet has the table).
 
-The power is 0.323 mW from VDD and VDRV in the bench (0.256 mW on the first cut's schematic) and
-0.618 mW for the sequencer from its synthesised netlist. The matched output of the orthogonal
-bench is 176.7 mV for a 200 mV user (seed 1, extracted bank), read eight chips into HOLD.
+The power is 0.321 mW from VDD and VDRV in the bench (0.256 mW on the first cut's schematic) and
+0.628 mW for the sequencer from its synthesised netlist (0.618 mW before BANK moved to the
+falling edge, whose flip-flop now takes every falling edge). The matched output of the orthogonal
+bench is 176.6 mV for a 200 mV user (seed 1, extracted bank), read eight chips into HOLD.
 
 The noise estimate is the hold-phase .noise of one bank, the follower and its loads divided by
 the gain, added in power to the kT/C of the sampling and reset openings, integrated from 1 kHz

@@ -17,7 +17,8 @@ split into one instance a group (strobes, bank, each crossbar word, the controls
 gates, synthesis to the kit's cells gave 0.663 mW with the bench activity. The row, bank and
 first-symbol registers are now gated to symbol ends, the phase registers to the ten chips where a
 window edge falls, and the sign bits per bank before per group of eight. The figure was then
-0.612 mW, and 0.618 mW with the active-low outputs in the CI run's power bench. Each flip-flop of the library takes about 51 fJ a clock at its clock pin, more than the
+0.612 mW, 0.618 mW with the active-low outputs in the CI run's power bench, and 0.628 mW with BANK
+on the falling edge (CI run of commit b51c9fa). Each flip-flop of the library takes about 51 fJ a clock at its clock pin, more than the
 36 fJ that the plan assumed, so the sequencer stays above its 0.4 mW budget line while the total
 stays inside the specification's.
 
