@@ -64,7 +64,9 @@ setting to the next, and the CI run of commit b486057 read a linearity of 0.395%
 bank's first window, and the `bank_switch` bench holds the old bank's gates under 0.4 mV with
 BANK 1 ns later still. At fast_hot the CI run above read 174.89, -87.60, 43.62 and -174.97 mV on
 the four symbols, where a run of the old deck with reltol 5e-4 (outside CI) had read 174.87,
--87.66, 43.66 and -175.06 mV. `doc/failures.md` gives every trial.
+-87.66, 43.66 and -175.06 mV, and the CI run's own slow_cold and fast_hot decks with reltol 1e-3,
+xtrtol 3 and the 0.5 ns cap (outside CI) read every output within 0.1 mV of the CI run's.
+`doc/failures.md` gives every trial.
 
 The supply error is measured with one ripple edge on bank A's share edge, the CI run's one
 phase. On the first cut's symmetric schematic it read about 0.1 uV, because the ripple moved both
