@@ -307,7 +307,9 @@ the CI settings, read 178.31, -88.83, 44.34 and -178.51 mV at slow_cold (gain 0.
 1e-3, xtrtol 3 and the 0.5 ns cap, read 178.40, -88.90, 44.35 and -178.54 mV at slow_cold (0.8918,
 0.173%) and 174.84, -87.64, 43.65 and -175.04 mV at fast_hot (0.8748, 0.030%): within 0.1 mV of
 the CI settings on every output, and the gain and linearity within 0.0004 and 0.021 points, far
-inside a tenth of their margins. The transfer bench keeps reltol 2e-3, xtrtol 4 and the 2 ns cap.
+inside a tenth of their margins. With reltol 5e-4 the slow_cold deck read 178.46, -88.92, 44.37
+and -178.62 mV (0.8922, 0.183%), within 0.15 mV of the CI run. The transfer bench keeps reltol
+2e-3, xtrtol 4 and the 2 ns cap.
 
 **The other configurations beside the correlator.** With every solver change above, a CI run
 started `signoff/bank.toml`, `signoff/crossed.toml` and the tests at a lower priority beside the
