@@ -109,10 +109,12 @@ logic:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# bit-error rate and dynamic range of the real-number model, four users, typical parameters
+# bit-error rate and dynamic range of the real-number model over eight dies (model seeds),
+# typical parameters unless MODEL_PARAMS names another corner's
 .PHONY: ber dynamic_range
 MODEL_PARAMS ?= model/params/tt.svh
-MODEL_SOURCES := $(SEQUENCER_RTL) model/correlator_model.sv model/correlator_model_run.sv
+MODEL_SOURCES := $(SEQUENCER_RTL) model/correlator_model.sv model/correlator_model_run.sv \
+	signshare/model_sweep.py
 
 ber: $(MODEL_SOURCES) $(MODEL_PARAMS)
 	$(PYTHON) -m signshare.model_sweep ber --params $(MODEL_PARAMS) --out build/model

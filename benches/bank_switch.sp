@@ -58,6 +58,11 @@ cs_a s_a 0 6f
 cse_a se_a 0 6f
 cs_b s_b 0 6f
 cse_b se_b 0 6f
+* sequencer lines, as the flow loads them. The sources drive them ideally.
+cline_strobe strobe_n 0 150f
+cline_bank bank 0 150f
+cline_xpi xpi_n 0 150f
+cline_xni xni_n 0 150f
 
 .tran 5p {t0+5*tc}
 .options method=gear reltol=1e-4

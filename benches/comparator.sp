@@ -16,14 +16,18 @@ rinn sn foln 100
 
 xfollower folp foln outp outn ibias vdd vss follower
 
-* ADC sampling capacitors, 200 fF each
+* ADC sampling capacitors, 200 fF each, and the output wires, as in the top level
 xloadp outp vss cap_cmim w=11.5u l=11.5u
 xloadn outn vss cap_cmim w=11.5u l=11.5u
+cwire_outp outp vss 25f
+cwire_outn outn vss 25f
 
-* comparator clock, high in the second half of each period
+* comparator clock, high in the second half of each period, on its wire from the drivers
 vclk clks vss pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clks clk 50
+cwire_clk clk vss 20f
 xcomparator outp outn clk q qb vdd vss strongarm
+cwire_q q vss 40f
 
 .options method=gear reltol=1e-4
 

@@ -43,17 +43,22 @@ cwire_foln foln vss 25f
 
 xfollower folp foln outp outn ibias vdd vss follower
 
-* ADC sampling capacitors, 200 fF each
+* ADC sampling capacitors, 200 fF each, and the output wires, as in the top level
 xloadp outp vss cap_cmim w=11.5u l=11.5u
 xloadn outn vss cap_cmim w=11.5u l=11.5u
+cwire_outp outp vss 25f
+cwire_outn outn vss 25f
 
 * comparator clock through its line buffer and wire, pulse starting a symbol after each step
 vclk clks vss pulse(0 {vdd} {first} 100p 100p {4*chip-100p} {period})
 rclk clks clk_in 50
+cline_clk_in clk_in vss 150f
 xclk clk_in clk vdd vss line_buffer
 cwire_clk clk vss 20f
 
+* the decision's wire to the sequencer
 xcomparator outp outn clk q qb vdd vss strongarm
+cwire_q q vss 40f
 
 .options reltol=1e-4
 .tran 0.1n {stop}

@@ -47,6 +47,11 @@ cxp xp 0 6f
 cxn xn 0 6f
 cinp inp 0 861f
 cinn inn 0 861f
+* sequencer lines, as the flow loads them. The sources drive them ideally.
+cline_strobe strobe_n 0 150f
+cline_bank bank 0 150f
+cline_xpi xpi_n 0 150f
+cline_xni xni_n 0 150f
 
 * The sample instant is near 1.5 chips. Cell 63 shares 4 chips and cell 0 67 chips after it.
 .tran 20p {t0+69.5*tc}

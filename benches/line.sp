@@ -8,6 +8,8 @@ vvcm vcm 0 {vcm}
 
 * sequencer output on VDD, high for one chip, 100 ps edges
 vin zero_in 0 pulse(0 {vdd} {t0} 100p 100p {tc-100p} {4*tc})
+* its line, as the flow loads it. The source drives it ideally.
+cline_zero_in zero_in 0 150f
 
 xbuffer zero_in zero vdrv vss line_buffer
 

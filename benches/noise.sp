@@ -25,9 +25,11 @@ xbank inp inn vcm folp foln on off on 0
 
 xfollower folp foln outp outn ibias vdd 0 follower
 
-* ADC sampling capacitors, 200 fF each
+* ADC sampling capacitors, 200 fF each, and the output wires, as in the top level
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
+cwire_outp outp 0 25f
+cwire_outn outn 0 25f
 
 * supplies, bias and gate levels
 vvdd vdd 0 {vdd}

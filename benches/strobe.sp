@@ -45,6 +45,11 @@ cxp xp 0 6f
 cxn xn 0 6f
 cinp inp 0 861f
 cinn inn 0 861f
+* sequencer lines, as the flow loads them. The sources drive them ideally.
+cline_strobe strobe_n 0 150f
+cline_bank bank 0 150f
+cline_xpi xpi_n 0 150f
+cline_xni xni_n 0 150f
 
 .tran 5p {t0+3*tc}
 .options method=gear reltol=1e-4

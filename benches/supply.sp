@@ -8,12 +8,7 @@ signsharecorrelator supply: zero input, 50 mVpp 10 MHz square ripple on VDRV wit
 vvdrv vdrv 0 pulse({vdrv-0.025} {vdrv+0.025} {ripple_delay+ripple_shift} 100p 100p 49.9n 100n)
 
 .save v(outp) v(outn) v(hold)
-* The sequencer's XSPICE parts make ngspice cut trtol to 1 for the whole circuit, and
-* xtrtol sets it back. Against reltol 1e-3, xtrtol 3 and a 0.5 ns step cap, these settings
-* took 15% fewer Newton iterations at tt and moved the error from 0.0995 to 0.1012 mV.
-* chgtol=1e-12 leaves the comparator's decision unresolved, and this bench reads no decision.
-* Held outputs at these settings agreed with a reltol 1e-4, default-chgtol run of the function
-* bench at tt within 0.006 mV of 44.13 mV, far inside a tenth of the gain's margin.
+* held-output settings
 .options reltol=2e-3 chgtol=1e-12 klu xtrtol=4
 .tran 0.5n 1.52u 0 2n uic
 

@@ -52,6 +52,11 @@ cxn xn 0 6f
 * input lines: 127 more cells at 1.9 fF and 3.1 mm over both drawn banks at 0.2 fF/um
 cinp inp 0 861f
 cinn inn 0 861f
+* sequencer lines, as the flow loads them. The sources drive them ideally.
+cline_strobe strobe_n 0 150f
+cline_bank bank 0 150f
+cline_xpi xpi_n 0 150f
+cline_xni xni_n 0 150f
 
 .tran 5p {t0+4*tc+6n}
 .options method=gear reltol=1e-4

@@ -12,7 +12,10 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+# Repair aims past the 0.1 ns of setup and hold slack that the routed block keeps at
+# both corners, because routing takes back part of what the placement estimate gave.
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.15
 export TNS_END_PERCENT = 100
 
 # floorplan

@@ -35,7 +35,12 @@ set_output_delay -clock clk -max [expr {$clk_period - $strobe_budget}] $strobes
 set_output_delay -clock clk -min 0 $strobes
 
 # BANK leaves a flip-flop on CLK's falling edge of chip 63 and must settle within the
-# strobe budget of that edge, before the new bank's first window.
+# strobe budget of that edge, before the new bank's first window. Its minimum delay of
+# zero keeps it after that edge, the sample instant of chip 63. At the edge or 0.1 ns
+# after it, BANK still ends the old bank's PH1 early, and cell 63's held 200 mV chip moves
+# by at most 0.073 mV (0.036% of full scale, against the project's limit of 0.05%), with S
+# opening 0.48 ns or more after SE (bank_early bench on the schematic, signoff sim at the
+# three corners of correlator.toml and the four of crossed.toml).
 set_output_delay -clock clk -clock_fall -max [expr {$clk_period - $strobe_budget}] \
   [get_ports bank]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports bank]

@@ -58,8 +58,45 @@ replace_cell [[lindex $gates 0] getName] sg13g2_and2_2
 puts "high ring: [llength $buffers] clock buffers removed, [llength $sinks] flip-flops on\
   [[lindex $gates 0] getName]"
 
+# High ring's gate on the clock port
+# The gate and its enable latch take CLK at the port instead of a leaf of the tree, which
+# takes the root and leaf buffers (about 0.33 ns at the slow corner) off the strobes' path
+# as well. The enable comes from flip-flops on the tree's leaves, so it still moves well
+# after the latch has closed. STA's latch and clock-gating checks cover both.
+set gate [lindex $gates 0]
+set clock_pin {}
+set latch {}
+foreach iterm [$gate getITerms] {
+  if {![$iterm isInputSignal]} {
+    continue
+  }
+  set driver {}
+  foreach other [[$iterm getNet] getITerms] {
+    if {[$other isOutputSignal]} {
+      set driver [$other getInst]
+    }
+  }
+  if {$driver ne {} && [string match sg13g2_dllrq* [[$driver getMaster] getName]]} {
+    set latch $driver
+  } else {
+    set clock_pin $iterm
+  }
+}
+if {$latch eq {} || $clock_pin eq {}} {
+  error "[$gate getName] has no enable latch and clock input"
+}
+set port_net [[ord::get_db_block] findNet clk]
+if {$port_net eq "NULL"} {
+  error "no net clk at the clock port"
+}
+foreach iterm [list $clock_pin [$latch findITerm GATE_N]] {
+  $iterm disconnect
+  $iterm connect $port_net
+}
+puts "high ring: [$gate getName] and [$latch getName] on the clock port"
+
 # timing repair with the finished tree
-# SKIP_CTS_REPAIR_TIMING leaves the repair to this point, after the change above.
+# SKIP_CTS_REPAIR_TIMING leaves the repair to this point, after the changes above.
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

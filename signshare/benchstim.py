@@ -1,9 +1,4 @@
-"""Stimulus of each whole-circuit bench: SPICE sources to include, and what the bench expects.
-
-`python3 -m signshare.benchstim --out build/stim` writes NAME.spice and NAME.json for every
-bench in BENCHES, and plates.spice with the banks' initial plate voltages. The timing matches benches/common.spice: CLK first crosses mid-supply at
-2.05 ns, and RST_N rises at 6 ns, so chip 0 starts at the third rising edge after it.
-"""
+"""Stimulus of each whole-circuit bench: SPICE sources to include, and what the bench expects."""
 
 import argparse
 import json
@@ -96,6 +91,9 @@ def expectations(bench, values, start):
         result["amplitudes_mv"] = result["correlation_mv"]
     if bench.ripple:
         result["share_edge_s"] = share_edge(start)
+    if bench.name == "orthogonal":
+        # bank A shares the matched symbol in the first HOLD window, bank B the other
+        result["hold_windows"] = [0, 1]
     return result
 
 
@@ -146,7 +144,7 @@ def main(argv=None):
             write_bench(known[name], options.out)
         Path(options.out).mkdir(parents=True, exist_ok=True)
         (Path(options.out) / "plates.spice").write_text(plate_text())
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"benchstim: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,7 +1,4 @@
-"""Plots for the datasheet, drawn from a signoff run, the supply phase sweep and the model's bit-error sweep.
-
-Run as `python3 -m signshare.datasheet_plots --out doc` from the project root (make plots).
-"""
+"""Plots for the datasheet from a signoff run, the supply phase sweep and the bit-error sweep."""
 
 import argparse
 import csv

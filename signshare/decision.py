@@ -1,4 +1,4 @@
-"""Decisions and regeneration time of benches/decision.sp (python3 -m signshare.decision)."""
+"""Decisions and regeneration time of benches/decision.sp."""
 import os
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""Worst slack and routing violations of the routed sequencer (python3 -m signshare.flow_report).
-
-The flow itself runs in the build (make flow). This only asks make whether it is up to
-date, refuses reports older than its sources, and reads the post-route timing of each
-corner and the detailed router's report.
-"""
+"""Worst slack, timing checks and routing violations of the routed sequencer."""
 
 import argparse
 import math
@@ -23,6 +18,14 @@ CORNERS = {"slow": 1.5, "fast": 1.1}
 
 # CTS leaves its dummy loads' outputs open, so they carry no parasitics.
 DUMMY_LOAD = re.compile(r"clkload\d+/[XY]$")
+
+# check_setup's findings, each of which fails the flow
+SETUP_FINDING = re.compile(r"Warning: There (?:is|are) (\d+) (.+)\.$")
+LOOP_END = "-" * 32
+
+# design-rule checks that report_check_types must print, each with its worst pin
+CHECK_TYPES = ("max slew", "max capacitance", "max fanout")
+CHECK_ROW = re.compile(r"(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
 
 
 class FlowError(ValueError):
@@ -69,6 +72,7 @@ def read_timing(path, corner):
                         f"{CORNERS[corner]} ns")
 
     check_annotation(lines, path)
+    read_checks(lines, path)
     setup = _number(fields["setup_slack_ns"], "setup_slack_ns", path)
     hold = _number(fields["hold_slack_ns"], "hold_slack_ns", path)
 
@@ -107,6 +111,101 @@ def check_annotation(lines, path):
     others = [name for name in unannotated if not DUMMY_LOAD.match(name)]
     if others:
         raise FlowError(f"{path}: drivers without parasitics: {', '.join(others)}")
+
+
+def section(lines, name, path):
+    """The lines between 'begin NAME' and 'end NAME', which flow/sta.tcl prints."""
+    begins = [index for index, line in enumerate(lines) if line.strip() == f"begin {name}"]
+    ends = [index for index, line in enumerate(lines) if line.strip() == f"end {name}"]
+    if not begins or not ends:
+        raise FlowError(f"{path}: no {name} section")
+    if len(begins) > 1 or len(ends) > 1:
+        raise FlowError(f"{path}: {name} section given twice")
+    if ends[0] < begins[0]:
+        raise FlowError(f"{path}: {name} section ends before it begins")
+    return lines[begins[0] + 1:ends[0]]
+
+
+def read_check_setup(lines, path):
+    """Fail on anything that check_setup finds: unconstrained endpoints, unclocked
+    registers, combinational loops, ports without delays, clocks in conflict."""
+    findings = []
+    for line in section(lines, "check_setup", path):
+        if not line.strip():
+            continue
+        match = SETUP_FINDING.match(line.strip())
+        if match:
+            findings.append({"count": int(match.group(1)), "what": match.group(2),
+                             "listed": [], "loops": 0})
+        elif line.startswith("  ") and findings:
+            if line.strip() == LOOP_END:
+                findings[-1]["loops"] += 1
+            else:
+                findings[-1]["listed"].append(line.strip())
+        else:
+            raise FlowError(f"{path}: unparsed line in check_setup: {line.strip()}")
+
+    if not findings:
+        return
+    messages = []
+    for finding in findings:
+        loops = finding["what"].startswith("combinational loop")
+        listed = finding["loops"] if loops else len(finding["listed"])
+        if listed != finding["count"]:
+            messages.append(f"{finding['count']} {finding['what']} counted, {listed} listed")
+            continue
+        names = "" if loops else " (" + ", ".join(finding["listed"][:5]) \
+            + (", ..." if finding["count"] > 5 else "") + ")"
+        messages.append(f"{finding['count']} {finding['what']}{names}")
+    raise FlowError(f"{path}: check_setup: " + "; ".join(messages))
+
+
+def read_check_types(lines, path):
+    """Worst slack of each design-rule check, as {check: (pin, limit, value, slack)}.
+
+    Every check of CHECK_TYPES must be there with at least one pin, because OpenSTA
+    prints nothing for a check that has no limit. A violated check fails.
+    """
+    rows = {}
+    check = None
+    for line in section(lines, "check_types", path):
+        text = line.strip()
+        if not text or set(text) == {"-"} or (check and text.split()[0] == "Pin"):
+            continue
+        if text in CHECK_TYPES:
+            if text in rows:
+                raise FlowError(f"{path}: {text} given twice in check_types")
+            check = text
+            rows[check] = []
+            continue
+        match = CHECK_ROW.match(text)
+        if not match or check is None:
+            raise FlowError(f"{path}: unparsed line in check_types: {text}")
+        pin, *numbers, state = match.groups()
+        limit, value, slack = (_number(number, check, path) for number in numbers)
+        decimals = max(len(number.partition(".")[2]) for number in numbers)
+        if abs(limit - value - slack) > 1.5 * 10 ** -decimals + 1e-12:
+            raise FlowError(f"{path}: {check} at {pin}: slack {slack} is not limit {limit} "
+                            f"less {value}")
+        if (slack < 0) != (state == "VIOLATED"):
+            raise FlowError(f"{path}: {check} at {pin}: slack {slack} marked {state}")
+        rows[check].append((pin, limit, value, slack))
+
+    missing = [check for check in CHECK_TYPES if not rows.get(check)]
+    if missing:
+        raise FlowError(f"{path}: no {', '.join(missing)} check in check_types")
+    worst = {check: min(found, key=lambda row: row[3]) for check, found in rows.items()}
+    violated = [f"{check} at {pin}, {value:g} against a limit of {limit:g}"
+                for check, (pin, limit, value, slack) in worst.items() if slack < 0]
+    if violated:
+        raise FlowError(f"{path}: violated: " + "; ".join(violated))
+    return worst
+
+
+def read_checks(lines, path):
+    """Both sections of checks, which the slack figures rest on."""
+    read_check_setup(lines, path)
+    return read_check_types(lines, path)
 
 
 def worst_slack(timings):

@@ -1,8 +1,4 @@
-"""Logic bench: verif/logic_tb.sv around the sequencer and the model in Icarus.
-
-Run as `python3 -m signshare.logic` from the project root. It compiles and runs in
-SIGNOFF_DIR (or a temporary folder) and prints failures and symbols_checked.
-"""
+"""Logic bench: verif/logic_tb.sv around the sequencer and the model in Icarus."""
 
 import os
 import re

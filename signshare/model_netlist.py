@@ -70,35 +70,40 @@ def drivers_bank_a(text, path="drivers.spice"):
     return text_of(kept)
 
 
-def correlator_bank_a(text, path="correlator.spice"):
-    """The top level with bank B and the comparator left out and the drivers cut to bank A.
+def correlator_bank_a(text, path="correlator.spice", sequencer=None, comparator=False):
+    """The top level with bank B left out and the drivers cut to bank A.
 
     The includes go too, because the bench takes the bank from signoff's netlist (the
-    extraction) and the drivers from drivers_bank_a. CMP_Q is tied low, since nothing
-    drives it once the comparator is gone and the run ends before its first clock.
+    extraction) and the drivers from drivers_bank_a. With sequencer, a list of source cards,
+    those sources drive the sequencer's output nets in place of the d_cosim sequencer.
+    Without the comparator, CMP_Q is tied low, since nothing else drives it.
     """
     groups = cards(text)
     rename_subckt(groups, "correlator", "correlator_bank_a", path)
     del groups[only(groups, "xbank_b", path)]
-    groups[only(groups, "xcomparator", path)] = ["vcmp_q CMP_Q VSS 0"]
+    if not comparator:
+        groups[only(groups, "xcomparator", path)] = ["vcmp_q CMP_Q VSS 0"]
+    if sequencer is not None:
+        groups[only(groups, "xsequencer", path)] = list(sequencer)
     retarget(groups[only(groups, "xdrivers", path)], "drivers", "drivers_bank_a", path)
     only(groups, "xbank_a", path)
     only(groups, "xfollower", path)
-    only(groups, "xsequencer", path)
+    only(groups, "xcomparator" if comparator else "vcmp_q", path)
     groups = [card for card in groups if first_word(card) != ".include"]
     return text_of(groups)
 
 
-def write_bank_a(root, folder):
-    """bank_a.spice in folder, from the project's spice/drivers.spice and spice/correlator.spice."""
+def write_bank_a(root, folder, sequencer=None, comparator=False, name="bank_a.spice"):
+    """name in folder, from the project's spice/drivers.spice and spice/correlator.spice."""
     root = Path(root)
-    pieces = []
-    for name, cut in (("drivers.spice", drivers_bank_a), ("correlator.spice", correlator_bank_a)):
-        path = root / "spice" / name
+    drivers = root / "spice" / "drivers.spice"
+    top = root / "spice" / "correlator.spice"
+    for path in (drivers, top):
         if not path.is_file():
             raise NetlistError(f"{path} is missing")
-        pieces.append(cut(path.read_text(), str(path)))
-    target = Path(folder) / "bank_a.spice"
+    pieces = [drivers_bank_a(drivers.read_text(), str(drivers)),
+              correlator_bank_a(top.read_text(), str(top), sequencer, comparator)]
+    target = Path(folder) / name
     target.write_text("* bank A of the top level with its drivers, cut by signshare.model_netlist\n"
                       + "".join(pieces))
     return target

@@ -7,12 +7,14 @@ from signshare import benchstim, chips, stimulus
 # comparison run: one user, matched, on bank A's first symbol
 GAIN_ROW = 5
 GAIN_AMPLITUDE = -0.1
-READ_CHIP = 8
+# Share closes 1.1 ns into chip 3. Chip 6 is 22 ns later, close to the share run's own read
+# at 24 ns, and the output is then within 0.04% of its value at chip 8.
+READ_CHIP = 6
 SETTLE_CHIPS = 1
 
-# share run: five passes, the last one with the VDRV step
+# share run: seven passes, the last one with the VDRV step
 PASS = 43e-9
-SHARE_AMPLITUDES = (0.2, -0.2, 0.1, -0.1, 0.05, -0.05, 0.01, -0.01, 0.0)
+SHARE_AMPLITUDES = (0.2, -0.2, 0.1, -0.1, 0.05, -0.05, 0.0)
 VDRV_STEP = 0.05
 EDGE = 100e-12
 INPUT_EDGE = 200e-12
@@ -171,7 +173,7 @@ def gain_stop(start=None):
 
 def gain_instants(start=None):
     """Read instants of the comparison run: the bus in reset at chip 0 of the share symbol,
-    the held output one chip before the read, and the read itself, at the end of chip 7."""
+    the held output one chip before the read, and the read itself, at the start of READ_CHIP."""
     start = benchstim.first_chip() if start is None else start
     symbol = start + chips.CHIPS_PER_SYMBOL * stimulus.CHIP_PERIOD
     read = symbol + READ_CHIP * stimulus.CHIP_PERIOD

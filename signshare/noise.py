@@ -1,9 +1,4 @@
-"""Input-referred noise of one correlation, an estimate (python3 -m signshare.noise).
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the
-hold-phase .noise of benches/noise.sp is added in power to the kT/C terms of the two
-switch openings that freeze charge.
-"""
+"""Input-referred noise of one correlation, an estimate."""
 import math
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Comparator offset from the trip search of benches/comparator.sp (python3 -m signshare.offset)."""
+"""Comparator offset from the trip search of benches/comparator.sp."""
 import os
 import sys
 from pathlib import Path

@@ -1,7 +1,4 @@
-"""Plot of the held correlation output and the decisions from a function bench run.
-
-Usage: python3 -m signshare.plot RUN_FOLDER/function.dat OUT.png
-"""
+"""Plot of the held correlation output and the decisions from a function bench run."""
 
 import sys
 

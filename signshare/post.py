@@ -1,8 +1,4 @@
-"""Figures of the whole-circuit benches, read from the waveforms that each deck writes.
-
-Run as `python3 -m signshare.post BENCH` from the project root, after the deck, with
-SIGNOFF_DIR naming the run folder and SIGNOFF_VDD the corner's supply.
-"""
+"""Figures of the whole-circuit benches, read from the waveforms that each deck writes."""
 
 import json
 import os
@@ -144,18 +140,27 @@ def transfer_bench():
     print(f"headroom_mv = {1000.0 * headroom(time, data, full_scale):.2f}")
 
 
-def orthogonal_bench():
-    data, stim = _load("orthogonal", ["time", "v(outp)", "v(outn)", "v(hold)"])
-    # Both outputs are read eight chips into HOLD, where they have settled, so the run
-    # can stop there instead of at the end of bank B's window.
-    delay = READ_CHIPS * stim["chip_s"]
-    held = settled_values(data["time"], _diff(data), data["v(hold)"], _vdd(), delay)
-    if len(held) < 2:
-        raise PostError(f"{len(held)} held outputs, two needed")
-    matched, orthogonal = held[0], held[1]
+def residual_pct(held, windows):
+    """Orthogonal output against the matched one, from the HOLD windows of one bank."""
+    if len(windows) != 2:
+        raise PostError(f"two HOLD windows are read, not {len(windows)}")
+    if len(held) <= max(windows):
+        raise PostError(f"{len(held)} held outputs, window {max(windows)} needed")
+    matched, orthogonal = held[windows[0]], held[windows[1]]
     if abs(matched) < 1e-3:
         raise PostError(f"matched output of {matched * 1e3:.3f} mV is too small to compare with")
-    print(f"residual_pct = {abs(orthogonal) / abs(matched) * 100.0:.4f}")
+    return abs(orthogonal) / abs(matched) * 100.0
+
+
+def orthogonal_bench():
+    data, stim = _load("orthogonal", ["time", "v(outp)", "v(outn)", "v(hold)"])
+    if "hold_windows" not in stim:
+        raise PostError("the orthogonal stimulus names no HOLD windows of bank A")
+    # Both outputs are read eight chips into HOLD, where they have settled, so the run
+    # can stop there instead of at the end of the window.
+    delay = READ_CHIPS * stim["chip_s"]
+    held = settled_values(data["time"], _diff(data), data["v(hold)"], _vdd(), delay)
+    print(f"residual_pct = {residual_pct(held, stim['hold_windows']):.4f}")
 
 
 def supply_bench():

@@ -1,7 +1,4 @@
-"""Table of a bench figure over a swept parameter, from the values.csv of `signoff sim --at`.
-
-Run as `python3 -m signshare.sweep VALUES_CSV ROW PARAMETER [--period SECONDS]`.
-"""
+"""Table of a bench figure over a swept parameter, from the values.csv of `signoff sim --at`."""
 
 import argparse
 import csv

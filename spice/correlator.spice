@@ -128,6 +128,14 @@ cwire_foln FOLN VSS 25f
 xfollower FOLP FOLN OUTP OUTN IBIAS VDD VSS follower
 xcomparator OUTP OUTN CMP_CLK CMP_Q CMP_QB VDD VSS strongarm
 
+* Outputs: about 150 um of Metal3 from the follower past the comparator to the OUTP and
+* OUTN pins at 0.15 fF/um, plus the via stacks. The ADC's 200 fF is the bench's.
+cwire_outp OUTP VSS 25f
+cwire_outn OUTN VSS 25f
+
+* decision: about 200 um from the comparator to the sequencer's pin at 0.2 fF/um
+cwire_cmp_q CMP_Q VSS 40f
+
 * sequencer
 xsequencer
 + CLK RST_N ROW5 ROW4 ROW3 ROW2 ROW1 ROW0 CMP_Q STROBE_N63 STROBE_N62 STROBE_N61 STROBE_N60
@@ -161,4 +169,350 @@ xsequencer
 + XNI_B_N17 XNI_B_N16 XNI_B_N15 XNI_B_N14 XNI_B_N13 XNI_B_N12 XNI_B_N11 XNI_B_N10 XNI_B_N9 XNI_B_N8 XNI_B_N7 XNI_B_N6
 + XNI_B_N5 XNI_B_N4 XNI_B_N3 XNI_B_N2 XNI_B_N1 XNI_B_N0 ZERO_A_IN ZERO_B_IN RST_A_IN RST_B_IN SEL_A_IN
 + SEL_B_IN CMP_CLK_IN BIT BIT_VALID HOLD sequencer
+
+* Sequencer outputs: each line runs across the bank to its slices or line buffer, about
+* 0.15 pF with the wire, the load that the flow's set_load assumes. The bridges drive them
+* ideally, so the loads here shape no edge, and the flow's output budgets carry their delay.
+* strobes
+cline_strobe_n0 STROBE_N0 VSS 150f
+cline_strobe_n1 STROBE_N1 VSS 150f
+cline_strobe_n2 STROBE_N2 VSS 150f
+cline_strobe_n3 STROBE_N3 VSS 150f
+cline_strobe_n4 STROBE_N4 VSS 150f
+cline_strobe_n5 STROBE_N5 VSS 150f
+cline_strobe_n6 STROBE_N6 VSS 150f
+cline_strobe_n7 STROBE_N7 VSS 150f
+cline_strobe_n8 STROBE_N8 VSS 150f
+cline_strobe_n9 STROBE_N9 VSS 150f
+cline_strobe_n10 STROBE_N10 VSS 150f
+cline_strobe_n11 STROBE_N11 VSS 150f
+cline_strobe_n12 STROBE_N12 VSS 150f
+cline_strobe_n13 STROBE_N13 VSS 150f
+cline_strobe_n14 STROBE_N14 VSS 150f
+cline_strobe_n15 STROBE_N15 VSS 150f
+cline_strobe_n16 STROBE_N16 VSS 150f
+cline_strobe_n17 STROBE_N17 VSS 150f
+cline_strobe_n18 STROBE_N18 VSS 150f
+cline_strobe_n19 STROBE_N19 VSS 150f
+cline_strobe_n20 STROBE_N20 VSS 150f
+cline_strobe_n21 STROBE_N21 VSS 150f
+cline_strobe_n22 STROBE_N22 VSS 150f
+cline_strobe_n23 STROBE_N23 VSS 150f
+cline_strobe_n24 STROBE_N24 VSS 150f
+cline_strobe_n25 STROBE_N25 VSS 150f
+cline_strobe_n26 STROBE_N26 VSS 150f
+cline_strobe_n27 STROBE_N27 VSS 150f
+cline_strobe_n28 STROBE_N28 VSS 150f
+cline_strobe_n29 STROBE_N29 VSS 150f
+cline_strobe_n30 STROBE_N30 VSS 150f
+cline_strobe_n31 STROBE_N31 VSS 150f
+cline_strobe_n32 STROBE_N32 VSS 150f
+cline_strobe_n33 STROBE_N33 VSS 150f
+cline_strobe_n34 STROBE_N34 VSS 150f
+cline_strobe_n35 STROBE_N35 VSS 150f
+cline_strobe_n36 STROBE_N36 VSS 150f
+cline_strobe_n37 STROBE_N37 VSS 150f
+cline_strobe_n38 STROBE_N38 VSS 150f
+cline_strobe_n39 STROBE_N39 VSS 150f
+cline_strobe_n40 STROBE_N40 VSS 150f
+cline_strobe_n41 STROBE_N41 VSS 150f
+cline_strobe_n42 STROBE_N42 VSS 150f
+cline_strobe_n43 STROBE_N43 VSS 150f
+cline_strobe_n44 STROBE_N44 VSS 150f
+cline_strobe_n45 STROBE_N45 VSS 150f
+cline_strobe_n46 STROBE_N46 VSS 150f
+cline_strobe_n47 STROBE_N47 VSS 150f
+cline_strobe_n48 STROBE_N48 VSS 150f
+cline_strobe_n49 STROBE_N49 VSS 150f
+cline_strobe_n50 STROBE_N50 VSS 150f
+cline_strobe_n51 STROBE_N51 VSS 150f
+cline_strobe_n52 STROBE_N52 VSS 150f
+cline_strobe_n53 STROBE_N53 VSS 150f
+cline_strobe_n54 STROBE_N54 VSS 150f
+cline_strobe_n55 STROBE_N55 VSS 150f
+cline_strobe_n56 STROBE_N56 VSS 150f
+cline_strobe_n57 STROBE_N57 VSS 150f
+cline_strobe_n58 STROBE_N58 VSS 150f
+cline_strobe_n59 STROBE_N59 VSS 150f
+cline_strobe_n60 STROBE_N60 VSS 150f
+cline_strobe_n61 STROBE_N61 VSS 150f
+cline_strobe_n62 STROBE_N62 VSS 150f
+cline_strobe_n63 STROBE_N63 VSS 150f
+
+* bank select
+cline_bank BANK VSS 150f
+
+* crossbar words of bank A
+cline_xpi_a_n0 XPI_A_N0 VSS 150f
+cline_xpi_a_n1 XPI_A_N1 VSS 150f
+cline_xpi_a_n2 XPI_A_N2 VSS 150f
+cline_xpi_a_n3 XPI_A_N3 VSS 150f
+cline_xpi_a_n4 XPI_A_N4 VSS 150f
+cline_xpi_a_n5 XPI_A_N5 VSS 150f
+cline_xpi_a_n6 XPI_A_N6 VSS 150f
+cline_xpi_a_n7 XPI_A_N7 VSS 150f
+cline_xpi_a_n8 XPI_A_N8 VSS 150f
+cline_xpi_a_n9 XPI_A_N9 VSS 150f
+cline_xpi_a_n10 XPI_A_N10 VSS 150f
+cline_xpi_a_n11 XPI_A_N11 VSS 150f
+cline_xpi_a_n12 XPI_A_N12 VSS 150f
+cline_xpi_a_n13 XPI_A_N13 VSS 150f
+cline_xpi_a_n14 XPI_A_N14 VSS 150f
+cline_xpi_a_n15 XPI_A_N15 VSS 150f
+cline_xpi_a_n16 XPI_A_N16 VSS 150f
+cline_xpi_a_n17 XPI_A_N17 VSS 150f
+cline_xpi_a_n18 XPI_A_N18 VSS 150f
+cline_xpi_a_n19 XPI_A_N19 VSS 150f
+cline_xpi_a_n20 XPI_A_N20 VSS 150f
+cline_xpi_a_n21 XPI_A_N21 VSS 150f
+cline_xpi_a_n22 XPI_A_N22 VSS 150f
+cline_xpi_a_n23 XPI_A_N23 VSS 150f
+cline_xpi_a_n24 XPI_A_N24 VSS 150f
+cline_xpi_a_n25 XPI_A_N25 VSS 150f
+cline_xpi_a_n26 XPI_A_N26 VSS 150f
+cline_xpi_a_n27 XPI_A_N27 VSS 150f
+cline_xpi_a_n28 XPI_A_N28 VSS 150f
+cline_xpi_a_n29 XPI_A_N29 VSS 150f
+cline_xpi_a_n30 XPI_A_N30 VSS 150f
+cline_xpi_a_n31 XPI_A_N31 VSS 150f
+cline_xpi_a_n32 XPI_A_N32 VSS 150f
+cline_xpi_a_n33 XPI_A_N33 VSS 150f
+cline_xpi_a_n34 XPI_A_N34 VSS 150f
+cline_xpi_a_n35 XPI_A_N35 VSS 150f
+cline_xpi_a_n36 XPI_A_N36 VSS 150f
+cline_xpi_a_n37 XPI_A_N37 VSS 150f
+cline_xpi_a_n38 XPI_A_N38 VSS 150f
+cline_xpi_a_n39 XPI_A_N39 VSS 150f
+cline_xpi_a_n40 XPI_A_N40 VSS 150f
+cline_xpi_a_n41 XPI_A_N41 VSS 150f
+cline_xpi_a_n42 XPI_A_N42 VSS 150f
+cline_xpi_a_n43 XPI_A_N43 VSS 150f
+cline_xpi_a_n44 XPI_A_N44 VSS 150f
+cline_xpi_a_n45 XPI_A_N45 VSS 150f
+cline_xpi_a_n46 XPI_A_N46 VSS 150f
+cline_xpi_a_n47 XPI_A_N47 VSS 150f
+cline_xpi_a_n48 XPI_A_N48 VSS 150f
+cline_xpi_a_n49 XPI_A_N49 VSS 150f
+cline_xpi_a_n50 XPI_A_N50 VSS 150f
+cline_xpi_a_n51 XPI_A_N51 VSS 150f
+cline_xpi_a_n52 XPI_A_N52 VSS 150f
+cline_xpi_a_n53 XPI_A_N53 VSS 150f
+cline_xpi_a_n54 XPI_A_N54 VSS 150f
+cline_xpi_a_n55 XPI_A_N55 VSS 150f
+cline_xpi_a_n56 XPI_A_N56 VSS 150f
+cline_xpi_a_n57 XPI_A_N57 VSS 150f
+cline_xpi_a_n58 XPI_A_N58 VSS 150f
+cline_xpi_a_n59 XPI_A_N59 VSS 150f
+cline_xpi_a_n60 XPI_A_N60 VSS 150f
+cline_xpi_a_n61 XPI_A_N61 VSS 150f
+cline_xpi_a_n62 XPI_A_N62 VSS 150f
+cline_xpi_a_n63 XPI_A_N63 VSS 150f
+cline_xni_a_n0 XNI_A_N0 VSS 150f
+cline_xni_a_n1 XNI_A_N1 VSS 150f
+cline_xni_a_n2 XNI_A_N2 VSS 150f
+cline_xni_a_n3 XNI_A_N3 VSS 150f
+cline_xni_a_n4 XNI_A_N4 VSS 150f
+cline_xni_a_n5 XNI_A_N5 VSS 150f
+cline_xni_a_n6 XNI_A_N6 VSS 150f
+cline_xni_a_n7 XNI_A_N7 VSS 150f
+cline_xni_a_n8 XNI_A_N8 VSS 150f
+cline_xni_a_n9 XNI_A_N9 VSS 150f
+cline_xni_a_n10 XNI_A_N10 VSS 150f
+cline_xni_a_n11 XNI_A_N11 VSS 150f
+cline_xni_a_n12 XNI_A_N12 VSS 150f
+cline_xni_a_n13 XNI_A_N13 VSS 150f
+cline_xni_a_n14 XNI_A_N14 VSS 150f
+cline_xni_a_n15 XNI_A_N15 VSS 150f
+cline_xni_a_n16 XNI_A_N16 VSS 150f
+cline_xni_a_n17 XNI_A_N17 VSS 150f
+cline_xni_a_n18 XNI_A_N18 VSS 150f
+cline_xni_a_n19 XNI_A_N19 VSS 150f
+cline_xni_a_n20 XNI_A_N20 VSS 150f
+cline_xni_a_n21 XNI_A_N21 VSS 150f
+cline_xni_a_n22 XNI_A_N22 VSS 150f
+cline_xni_a_n23 XNI_A_N23 VSS 150f
+cline_xni_a_n24 XNI_A_N24 VSS 150f
+cline_xni_a_n25 XNI_A_N25 VSS 150f
+cline_xni_a_n26 XNI_A_N26 VSS 150f
+cline_xni_a_n27 XNI_A_N27 VSS 150f
+cline_xni_a_n28 XNI_A_N28 VSS 150f
+cline_xni_a_n29 XNI_A_N29 VSS 150f
+cline_xni_a_n30 XNI_A_N30 VSS 150f
+cline_xni_a_n31 XNI_A_N31 VSS 150f
+cline_xni_a_n32 XNI_A_N32 VSS 150f
+cline_xni_a_n33 XNI_A_N33 VSS 150f
+cline_xni_a_n34 XNI_A_N34 VSS 150f
+cline_xni_a_n35 XNI_A_N35 VSS 150f
+cline_xni_a_n36 XNI_A_N36 VSS 150f
+cline_xni_a_n37 XNI_A_N37 VSS 150f
+cline_xni_a_n38 XNI_A_N38 VSS 150f
+cline_xni_a_n39 XNI_A_N39 VSS 150f
+cline_xni_a_n40 XNI_A_N40 VSS 150f
+cline_xni_a_n41 XNI_A_N41 VSS 150f
+cline_xni_a_n42 XNI_A_N42 VSS 150f
+cline_xni_a_n43 XNI_A_N43 VSS 150f
+cline_xni_a_n44 XNI_A_N44 VSS 150f
+cline_xni_a_n45 XNI_A_N45 VSS 150f
+cline_xni_a_n46 XNI_A_N46 VSS 150f
+cline_xni_a_n47 XNI_A_N47 VSS 150f
+cline_xni_a_n48 XNI_A_N48 VSS 150f
+cline_xni_a_n49 XNI_A_N49 VSS 150f
+cline_xni_a_n50 XNI_A_N50 VSS 150f
+cline_xni_a_n51 XNI_A_N51 VSS 150f
+cline_xni_a_n52 XNI_A_N52 VSS 150f
+cline_xni_a_n53 XNI_A_N53 VSS 150f
+cline_xni_a_n54 XNI_A_N54 VSS 150f
+cline_xni_a_n55 XNI_A_N55 VSS 150f
+cline_xni_a_n56 XNI_A_N56 VSS 150f
+cline_xni_a_n57 XNI_A_N57 VSS 150f
+cline_xni_a_n58 XNI_A_N58 VSS 150f
+cline_xni_a_n59 XNI_A_N59 VSS 150f
+cline_xni_a_n60 XNI_A_N60 VSS 150f
+cline_xni_a_n61 XNI_A_N61 VSS 150f
+cline_xni_a_n62 XNI_A_N62 VSS 150f
+cline_xni_a_n63 XNI_A_N63 VSS 150f
+
+* crossbar words of bank B
+cline_xpi_b_n0 XPI_B_N0 VSS 150f
+cline_xpi_b_n1 XPI_B_N1 VSS 150f
+cline_xpi_b_n2 XPI_B_N2 VSS 150f
+cline_xpi_b_n3 XPI_B_N3 VSS 150f
+cline_xpi_b_n4 XPI_B_N4 VSS 150f
+cline_xpi_b_n5 XPI_B_N5 VSS 150f
+cline_xpi_b_n6 XPI_B_N6 VSS 150f
+cline_xpi_b_n7 XPI_B_N7 VSS 150f
+cline_xpi_b_n8 XPI_B_N8 VSS 150f
+cline_xpi_b_n9 XPI_B_N9 VSS 150f
+cline_xpi_b_n10 XPI_B_N10 VSS 150f
+cline_xpi_b_n11 XPI_B_N11 VSS 150f
+cline_xpi_b_n12 XPI_B_N12 VSS 150f
+cline_xpi_b_n13 XPI_B_N13 VSS 150f
+cline_xpi_b_n14 XPI_B_N14 VSS 150f
+cline_xpi_b_n15 XPI_B_N15 VSS 150f
+cline_xpi_b_n16 XPI_B_N16 VSS 150f
+cline_xpi_b_n17 XPI_B_N17 VSS 150f
+cline_xpi_b_n18 XPI_B_N18 VSS 150f
+cline_xpi_b_n19 XPI_B_N19 VSS 150f
+cline_xpi_b_n20 XPI_B_N20 VSS 150f
+cline_xpi_b_n21 XPI_B_N21 VSS 150f
+cline_xpi_b_n22 XPI_B_N22 VSS 150f
+cline_xpi_b_n23 XPI_B_N23 VSS 150f
+cline_xpi_b_n24 XPI_B_N24 VSS 150f
+cline_xpi_b_n25 XPI_B_N25 VSS 150f
+cline_xpi_b_n26 XPI_B_N26 VSS 150f
+cline_xpi_b_n27 XPI_B_N27 VSS 150f
+cline_xpi_b_n28 XPI_B_N28 VSS 150f
+cline_xpi_b_n29 XPI_B_N29 VSS 150f
+cline_xpi_b_n30 XPI_B_N30 VSS 150f
+cline_xpi_b_n31 XPI_B_N31 VSS 150f
+cline_xpi_b_n32 XPI_B_N32 VSS 150f
+cline_xpi_b_n33 XPI_B_N33 VSS 150f
+cline_xpi_b_n34 XPI_B_N34 VSS 150f
+cline_xpi_b_n35 XPI_B_N35 VSS 150f
+cline_xpi_b_n36 XPI_B_N36 VSS 150f
+cline_xpi_b_n37 XPI_B_N37 VSS 150f
+cline_xpi_b_n38 XPI_B_N38 VSS 150f
+cline_xpi_b_n39 XPI_B_N39 VSS 150f
+cline_xpi_b_n40 XPI_B_N40 VSS 150f
+cline_xpi_b_n41 XPI_B_N41 VSS 150f
+cline_xpi_b_n42 XPI_B_N42 VSS 150f
+cline_xpi_b_n43 XPI_B_N43 VSS 150f
+cline_xpi_b_n44 XPI_B_N44 VSS 150f
+cline_xpi_b_n45 XPI_B_N45 VSS 150f
+cline_xpi_b_n46 XPI_B_N46 VSS 150f
+cline_xpi_b_n47 XPI_B_N47 VSS 150f
+cline_xpi_b_n48 XPI_B_N48 VSS 150f
+cline_xpi_b_n49 XPI_B_N49 VSS 150f
+cline_xpi_b_n50 XPI_B_N50 VSS 150f
+cline_xpi_b_n51 XPI_B_N51 VSS 150f
+cline_xpi_b_n52 XPI_B_N52 VSS 150f
+cline_xpi_b_n53 XPI_B_N53 VSS 150f
+cline_xpi_b_n54 XPI_B_N54 VSS 150f
+cline_xpi_b_n55 XPI_B_N55 VSS 150f
+cline_xpi_b_n56 XPI_B_N56 VSS 150f
+cline_xpi_b_n57 XPI_B_N57 VSS 150f
+cline_xpi_b_n58 XPI_B_N58 VSS 150f
+cline_xpi_b_n59 XPI_B_N59 VSS 150f
+cline_xpi_b_n60 XPI_B_N60 VSS 150f
+cline_xpi_b_n61 XPI_B_N61 VSS 150f
+cline_xpi_b_n62 XPI_B_N62 VSS 150f
+cline_xpi_b_n63 XPI_B_N63 VSS 150f
+cline_xni_b_n0 XNI_B_N0 VSS 150f
+cline_xni_b_n1 XNI_B_N1 VSS 150f
+cline_xni_b_n2 XNI_B_N2 VSS 150f
+cline_xni_b_n3 XNI_B_N3 VSS 150f
+cline_xni_b_n4 XNI_B_N4 VSS 150f
+cline_xni_b_n5 XNI_B_N5 VSS 150f
+cline_xni_b_n6 XNI_B_N6 VSS 150f
+cline_xni_b_n7 XNI_B_N7 VSS 150f
+cline_xni_b_n8 XNI_B_N8 VSS 150f
+cline_xni_b_n9 XNI_B_N9 VSS 150f
+cline_xni_b_n10 XNI_B_N10 VSS 150f
+cline_xni_b_n11 XNI_B_N11 VSS 150f
+cline_xni_b_n12 XNI_B_N12 VSS 150f
+cline_xni_b_n13 XNI_B_N13 VSS 150f
+cline_xni_b_n14 XNI_B_N14 VSS 150f
+cline_xni_b_n15 XNI_B_N15 VSS 150f
+cline_xni_b_n16 XNI_B_N16 VSS 150f
+cline_xni_b_n17 XNI_B_N17 VSS 150f
+cline_xni_b_n18 XNI_B_N18 VSS 150f
+cline_xni_b_n19 XNI_B_N19 VSS 150f
+cline_xni_b_n20 XNI_B_N20 VSS 150f
+cline_xni_b_n21 XNI_B_N21 VSS 150f
+cline_xni_b_n22 XNI_B_N22 VSS 150f
+cline_xni_b_n23 XNI_B_N23 VSS 150f
+cline_xni_b_n24 XNI_B_N24 VSS 150f
+cline_xni_b_n25 XNI_B_N25 VSS 150f
+cline_xni_b_n26 XNI_B_N26 VSS 150f
+cline_xni_b_n27 XNI_B_N27 VSS 150f
+cline_xni_b_n28 XNI_B_N28 VSS 150f
+cline_xni_b_n29 XNI_B_N29 VSS 150f
+cline_xni_b_n30 XNI_B_N30 VSS 150f
+cline_xni_b_n31 XNI_B_N31 VSS 150f
+cline_xni_b_n32 XNI_B_N32 VSS 150f
+cline_xni_b_n33 XNI_B_N33 VSS 150f
+cline_xni_b_n34 XNI_B_N34 VSS 150f
+cline_xni_b_n35 XNI_B_N35 VSS 150f
+cline_xni_b_n36 XNI_B_N36 VSS 150f
+cline_xni_b_n37 XNI_B_N37 VSS 150f
+cline_xni_b_n38 XNI_B_N38 VSS 150f
+cline_xni_b_n39 XNI_B_N39 VSS 150f
+cline_xni_b_n40 XNI_B_N40 VSS 150f
+cline_xni_b_n41 XNI_B_N41 VSS 150f
+cline_xni_b_n42 XNI_B_N42 VSS 150f
+cline_xni_b_n43 XNI_B_N43 VSS 150f
+cline_xni_b_n44 XNI_B_N44 VSS 150f
+cline_xni_b_n45 XNI_B_N45 VSS 150f
+cline_xni_b_n46 XNI_B_N46 VSS 150f
+cline_xni_b_n47 XNI_B_N47 VSS 150f
+cline_xni_b_n48 XNI_B_N48 VSS 150f
+cline_xni_b_n49 XNI_B_N49 VSS 150f
+cline_xni_b_n50 XNI_B_N50 VSS 150f
+cline_xni_b_n51 XNI_B_N51 VSS 150f
+cline_xni_b_n52 XNI_B_N52 VSS 150f
+cline_xni_b_n53 XNI_B_N53 VSS 150f
+cline_xni_b_n54 XNI_B_N54 VSS 150f
+cline_xni_b_n55 XNI_B_N55 VSS 150f
+cline_xni_b_n56 XNI_B_N56 VSS 150f
+cline_xni_b_n57 XNI_B_N57 VSS 150f
+cline_xni_b_n58 XNI_B_N58 VSS 150f
+cline_xni_b_n59 XNI_B_N59 VSS 150f
+cline_xni_b_n60 XNI_B_N60 VSS 150f
+cline_xni_b_n61 XNI_B_N61 VSS 150f
+cline_xni_b_n62 XNI_B_N62 VSS 150f
+cline_xni_b_n63 XNI_B_N63 VSS 150f
+
+* bank-wide lines and comparator clock
+cline_zero_a_in ZERO_A_IN VSS 150f
+cline_zero_b_in ZERO_B_IN VSS 150f
+cline_rst_a_in RST_A_IN VSS 150f
+cline_rst_b_in RST_B_IN VSS 150f
+cline_sel_a_in SEL_A_IN VSS 150f
+cline_sel_b_in SEL_B_IN VSS 150f
+cline_cmp_clk_in CMP_CLK_IN VSS 150f
+
+* decision and output valid
+cline_bit BIT VSS 150f
+cline_bit_valid BIT_VALID VSS 150f
+cline_hold HOLD VSS 150f
 .ends correlator

@@ -1,6 +1,7 @@
 """Timing and routing figures of the sequencer's flow, read from its reports."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -83,6 +84,124 @@ def test_parasitics_must_cover_every_driver(tmp_path, old, new, message):
     path = edited(tmp_path, "flow_sta_slow.rpt", old, new)
     with pytest.raises(flow_report.FlowError, match=message):
         flow_report.read_timing(path, "slow")
+
+
+# constraint and design-rule checks
+
+def lines_of(case):
+    return (CASES / case).read_text().splitlines()
+
+
+def test_checks_of_a_clean_report():
+    worst = flow_report.read_checks(lines_of("flow_sta_slow.rpt"), "slow")
+    assert worst == {"max slew": ("output490/X", 2.507, 1.016, 1.492),
+                     "max fanout": ("_223_/X", 8.0, 8.0, 0.0),
+                     "max capacitance": ("output490/X", 0.3, 0.162, 0.138)}
+    worst = flow_report.read_checks(lines_of("flow_sta_fast.rpt"), "fast")
+    assert worst["max slew"] == ("output490/X", 2.507, 0.426, 2.081)
+
+
+def test_unconstrained_endpoints_fail():
+    with pytest.raises(flow_report.FlowError) as error:
+        flow_report.read_checks(lines_of("flow_checks_unconstrained.rpt"), "case")
+    message = str(error.value)
+    assert "2 unconstrained endpoints (zero_a, zero_b)" in message
+    assert "2 output ports missing set_output_delay (zero_a, zero_b)" in message
+    assert "1 input port missing set_input_delay (cmp_q)" in message
+
+
+def test_unclocked_register_and_loop_fail():
+    with pytest.raises(flow_report.FlowError) as error:
+        flow_report.read_checks(lines_of("flow_checks_loop.rpt"), "case")
+    message = str(error.value)
+    assert "1 unclocked register/latch pin (unclocked/CLK)" in message
+    assert "1 combinational loop in the design" in message
+    assert "2 unconstrained endpoints (q, unclocked/D)" in message
+
+
+def test_violators_fail():
+    with pytest.raises(flow_report.FlowError) as error:
+        flow_report.read_checks(lines_of("flow_checks_violators.rpt"), "case")
+    message = str(error.value)
+    assert "max slew at zero_b, 1.017 against a limit of 0.5" in message
+    assert "max fanout at _223_/X, 8 against a limit of 6" in message
+    assert "max capacitance at place602/X, 0.163 against a limit of 0.1" in message
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("2.507    1.016    1.492 (MET)", "0.900    1.016   -0.116 (VIOLATED)",
+     "max slew at output490/X, 1.016 against a limit of 0.9"),
+    ("8      8      0 (MET)", "8      9     -1 (VIOLATED)",
+     "max fanout at _223_/X, 9 against a limit of 8"),
+    ("0.300    0.162    0.138 (MET)", "0.150    0.162   -0.012 (VIOLATED)",
+     "max capacitance at output490/X, 0.162 against a limit of 0.15"),
+])
+def test_each_violated_check_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, "flow_sta_slow.rpt", old, new)
+    with pytest.raises(flow_report.FlowError, match="violated: " + re.escape(message) + "$"):
+        flow_report.read_checks(path.read_text().splitlines(), path)
+
+
+SLEW_ROW = "output490/X                             2.507    1.016    1.492 (MET)\n"
+OTHER_ROWS = {
+    "met": "output12/X                              2.507    2.007    0.500 (MET)\n",
+    "violated": "output12/X                              2.000    2.007   -0.007 (VIOLATED)\n",
+}
+
+
+@pytest.mark.parametrize("other, worst", [("met", 0.5), ("violated", None)])
+@pytest.mark.parametrize("other_first", [False, True])
+def test_worst_pin_of_a_check_in_either_order(tmp_path, other, worst, other_first):
+    rows = OTHER_ROWS[other] + SLEW_ROW if other_first else SLEW_ROW + OTHER_ROWS[other]
+    path = edited(tmp_path, "flow_sta_slow.rpt", SLEW_ROW, rows)
+    lines = path.read_text().splitlines()
+    if worst is None:
+        with pytest.raises(flow_report.FlowError, match="max slew at output12/X, 2.007"):
+            flow_report.read_checks(lines, path)
+    else:
+        assert flow_report.read_checks(lines, path)["max slew"] == \
+            ("output12/X", 2.507, 2.007, worst)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("begin check_setup\n", "", "no check_setup section"),
+    ("end check_types\n", "", "no check_types section"),
+    ("end check_setup\n", "end check_setup\nbegin check_setup\nend check_setup\n",
+     "check_setup section given twice"),
+    ("begin check_setup\nend check_setup\n", "end check_setup\nbegin check_setup\n",
+     "check_setup section ends before it begins"),
+    ("max fanout\n", "max fan-out\n", "unparsed line in check_types: max fan-out"),
+    ("1.016    1.492 (MET)", "1.016    -1.492 (MET)", "slack -1.492 is not limit 2.507 less 1.016"),
+    ("2.507    1.016    1.492 (MET)", "0.900    1.016   -0.116 (MET)", "slack -0.116 marked MET"),
+    ("2.507    1.016    1.492 (MET)", "2.507    1,016    1.492 (MET)", "max slew is not a number"),
+    ("begin check_setup\n", "begin check_setup\nError: stoi\n",
+     "unparsed line in check_setup: Error: stoi"),
+])
+def test_garbled_checks_fail(tmp_path, old, new, message):
+    path = edited(tmp_path, "flow_sta_slow.rpt", old, new)
+    with pytest.raises(flow_report.FlowError, match=re.escape(message)):
+        flow_report.read_timing(path, "slow")
+
+
+def test_missing_check_type_fails(tmp_path):
+    text = (CASES / "flow_sta_slow.rpt").read_text()
+    start = text.index("max fanout\n")
+    end = text.index("max capacitance\n")
+    path = tmp_path / "sta_slow.rpt"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(flow_report.FlowError, match="no max fanout check in check_types"):
+        flow_report.read_timing(path, "slow")
+
+
+def test_finding_counted_and_listed_apart_fails(tmp_path):
+    path = edited(tmp_path, "flow_checks_unconstrained.rpt", "There are 2 unconstrained",
+                  "There are 3 unconstrained")
+    with pytest.raises(flow_report.FlowError, match="3 unconstrained endpoints counted, 2 listed"):
+        flow_report.read_checks(path.read_text().splitlines(), path)
+    path = edited(tmp_path, "flow_checks_loop.rpt", "  --------------------------------\n", "")
+    with pytest.raises(flow_report.FlowError,
+                       match="1 combinational loop in the design counted, 0 listed"):
+        flow_report.read_checks(path.read_text().splitlines(), path)
 
 
 # routing

@@ -189,3 +189,22 @@ def test_settled_value_after_rising_edge(time):
     assert post.settled_values(time, diff, hold, VDD, 5e-9) == pytest.approx([25e-3, 95e-3],
                                                                               abs=1e-4)
     assert len(post.settled_values(time, diff, hold, VDD, 15e-9)) == 1
+
+
+def test_residual_reads_the_named_windows_of_one_bank():
+    # window 1 is the other bank's, far larger, and must not be read
+    held = [0.1769, 0.05, -0.0035]
+    assert post.residual_pct(held, [0, 2]) == pytest.approx(3.5 / 176.9 * 100)
+    assert post.residual_pct(held, [2, 0]) > 1000
+
+
+def test_residual_with_too_few_windows_fails():
+    with pytest.raises(post.PostError, match="window 2"):
+        post.residual_pct([0.1769, 0.0001], [0, 2])
+    with pytest.raises(post.PostError, match="two HOLD windows"):
+        post.residual_pct([0.1769, 0.0001, 0.0002], [0])
+
+
+def test_residual_of_a_vanished_matched_output_fails():
+    with pytest.raises(post.PostError, match="too small"):
+        post.residual_pct([0.0002, 0.0, 0.0001], [0, 2])

@@ -20,21 +20,21 @@ C {lab_pin.sym} 20 -330 0 1 {name=l12 lab=INP}
 C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=S}
 C {lab_pin.sym} 20 -270 0 1 {name=l14 lab=Tp}
 C {lab_pin.sym} 20 -300 0 1 {name=l15 lab=VSS}
-T {2u: 1.4 kohm at 0.35 V and slow_cold, so the track tau stays at 0.25 ns with MB and 110 fF. Wider switches push T and B further down when S opens.} 90 -320 0 0 0.2 0.2 {}
+T {sampling switch, 2u: 1.4 kohm at slow_cold} 90 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MZp w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l16 lab=Tp}
 C {lab_pin.sym} -20 -150 0 0 {name=l17 lab=ZERO}
 C {lab_pin.sym} 20 -120 0 1 {name=l18 lab=VCM}
 C {lab_pin.sym} 20 -150 0 1 {name=l19 lab=VSS}
-T {2u: its junction steadies T when S opens, so B dips less and leaks less during the hold at fast_hot.} 90 -170 0 0 0.2 0.2 {}
+T {zero switch, 2u} 90 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim w=8.1u l=8.1u m="1 mm_ok=1" spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l20 lab=Bp}
 C {lab_pin.sym} 0 30 0 1 {name=l21 lab=Tp}
-T {8.1u x 8.1u gives 100 fF for kT/C and matching. m carries mm_ok=1 so that each capacitor draws its own mismatch. B is the top plate: in hold it floats on the bus, and the Metal5 plate T, held at VCM, shields it from the substrate and the lines below.} 90 -20 0 0 0.2 0.2 {}
+T {Cs, 100 fF. mm_ok=1 gives each capacitor its own mismatch draw. B is the top plate, shielded in hold by T at VCM.} 90 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CTp model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l56 lab=Tp}
 C {lab_pin.sym} 300 30 0 1 {name=l57 lab=VSS}
-T {3.6u x 3.6u, 20 fF: holds T steady when S opens, so B stays clear of the range where the switches leak, and the held-sample loss no longer grows with the cell's position} 360 20 0 0 0.2 0.2 {}
+T {20 fF on T: keeps B clear of leakage after S opens} 360 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CTn model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l58 lab=Tn}
 C {lab_pin.sym} 1200 30 0 1 {name=l59 lab=VSS}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 120 0 1 {name=l22 lab=Bp}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=SE}
 C {lab_pin.sym} 20 180 0 1 {name=l24 lab=VCM}
 C {lab_pin.sym} 20 150 0 1 {name=l25 lab=VSS}
-T {2u: 0.8 kohm at slow_cold. Its junction and overlap are most of C_B (2.5 fF in all), and its channel charge gives a -0.4% gain term when SE opens.} 90 130 0 0 0.2 0.2 {}
+T {bottom-plate switch, 2u: 0.8 kohm at slow_cold} 90 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSn w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l26 lab=INN}
 C {lab_pin.sym} 880 -300 0 0 {name=l27 lab=S}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 320 0 1 {name=l40 lab=Bp}
 C {lab_pin.sym} -20 350 0 0 {name=l41 lab=XP}
 C {lab_pin.sym} 20 380 0 1 {name=l42 lab=BUSN}
 C {lab_pin.sym} 20 350 0 1 {name=l43 lab=VSS}
-T {0.3u: less junction and overlap on B and on the buses raises the share ratio.} 90 330 0 0 0.2 0.2 {}
+T {crossbar, 0.3u for share ratio} 90 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 225 350 0 0 {name=MX2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 245 320 0 1 {name=l44 lab=Bn}
 C {lab_pin.sym} 205 350 0 0 {name=l45 lab=XP}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {tail, 1 um: the low current keeps the input overdrive small, which cuts the latch offset gain from 0.44 to 0.32} 60 45 0 0 0.2 0.2 {}
+T {tail, 1 um: low overdrive, less latch offset} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MINP w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=INP}

@@ -7,6 +7,8 @@ ibias ibias 0 10u
 xfollower folp foln outp outn ibias vdd 0 follower
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
+cwire_outp outp 0 25f
+cwire_outn outn 0 25f
 
 * the bus differential around VCM
 vcm vcm 0 0.25

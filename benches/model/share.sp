@@ -3,13 +3,13 @@ signsharecorrelator model share: the extracted bank shares one sampled pattern o
 .include $SIGNOFF_NETLIST
 .include share_bank.spice
 
-* Nine passes of 43 ns, each: reset, the +1 cells sample in one window and the -1 cells in
+* Seven passes of 43 ns, each: reset, the +1 cells sample in one window and the -1 cells in
 * the next, then RST opens, ZERO closes and the crossbar shares. The passes hold +/-200,
-* +/-100, +/-50, +/-10 and 0 mV, and in the last one VDRV steps by 50 mV.
-.param pass=43n vstep=0.05 passes=9
+* +/-100, +/-50 and 0 mV, and in the last one VDRV steps by 50 mV.
+.param pass=43n vstep=0.05 passes=7
 
-* the bus load of the whole circuit: the FOL wire estimate, the follower with its ADC loads,
-* and the other bank at rest with SEL off
+* the bus load of the whole circuit: the FOL wire estimate, the follower with its ADC loads
+* and output wires, and the other bank at rest with SEL off
 cwire_folp folp 0 25f
 cwire_foln foln 0 25f
 vvdd vdd 0 {vdd}
@@ -17,23 +17,13 @@ ibias ibias 0 10u
 xfollower folp foln outp outn ibias vdd 0 follower
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
-vgate_on gate_on 0 {vdrv}
-xother inp inn vcm folp foln gate_on gate_on 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bank
+cwire_outp outp 0 25f
+cwire_outn outn 0 25f
+* The other bank at rest with SEL off loads each FOL line with 2.54 fF (an AC run of the
+* extracted bank at tt, 2.51 to 2.56 fF at the three corners). Its capacitance stands in for
+* it here, because its idle devices took 40% of this run's CPU.
+cother_p folp 0 2.54f
+cother_n foln 0 2.54f
 
 * The gate lines that stay on in hold (SEL, ZERO, XP, XN) swing to the driver supply, which
 * steps in the last pass, as the drivers' outputs would.

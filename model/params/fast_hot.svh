@@ -1,2 +1,2 @@
-// model parameters at fast_hot, written by signshare.model_bench from its block runs
-`define MODEL_PARAMS .SHARE_RATIO(0.881099), .FOLLOWER_GAIN(0.994473), .SMALL_LOSS(-4.290976e-04), .OFFSET(-8.881955e-05), .SUPPLY_GAIN(-8.643473e-05), .NOISE(2.704477e-04), .FULL_SCALE(0.2), .SEED(1)
+// model parameters at fast_hot, written by signshare.model_bench in its run at fast_hot, 2026-12-21 18:04 (signoff sim signoff/correlator.toml model --corner fast_hot)
+`define MODEL_PARAMS .SHARE_RATIO(0.881086), .FOLLOWER_GAIN(0.994473), .SMALL_LOSS(-3.601190e-04), .STATIC_OFFSET(-8.723002e-05), .SUPPLY_GAIN(-8.611639e-05), .NOISE(2.644135e-04), .CELL_GAIN_SIGMA(9.069088e-04), .CELL_OFFSET_SIGMA(2.909869e-04), .CELL_OFFSET_CORRELATION(0.6249), .FOLLOWER_SIGMA(2.367188e-04), .COMPARATOR_SIGMA(1.584434e-03), .FULL_SCALE(0.2)

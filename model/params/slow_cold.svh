@@ -1,2 +1,2 @@
-// model parameters at slow_cold, written by signshare.model_bench from its block runs
-`define MODEL_PARAMS .SHARE_RATIO(0.900164), .FOLLOWER_GAIN(0.993144), .SMALL_LOSS(-1.084450e-03), .OFFSET(-5.227161e-05), .SUPPLY_GAIN(-7.039428e-05), .NOISE(2.194237e-04), .FULL_SCALE(0.2), .SEED(1)
+// model parameters at slow_cold, written by signshare.model_bench in its run at slow_cold, 2026-12-21 17:56 (signoff sim signoff/correlator.toml model --corner slow_cold)
+`define MODEL_PARAMS .SHARE_RATIO(0.900257), .FOLLOWER_GAIN(0.993144), .SMALL_LOSS(-9.677049e-04), .STATIC_OFFSET(-6.278030e-05), .SUPPLY_GAIN(-7.024116e-05), .NOISE(2.150571e-04), .CELL_GAIN_SIGMA(9.051526e-04), .CELL_OFFSET_SIGMA(1.393477e-04), .CELL_OFFSET_CORRELATION(0.4462), .FOLLOWER_SIGMA(2.183409e-04), .COMPARATOR_SIGMA(1.680759e-03), .FULL_SCALE(0.2)

@@ -1,2 +1,2 @@
-// model parameters at tt, written by signshare.model_bench from its block runs
-`define MODEL_PARAMS .SHARE_RATIO(0.891568), .FOLLOWER_GAIN(0.994010), .SMALL_LOSS(-7.123161e-04), .OFFSET(-6.942309e-05), .SUPPLY_GAIN(-7.773231e-05), .NOISE(2.416758e-04), .FULL_SCALE(0.2), .SEED(1)
+// model parameters at tt, written by signshare.model_bench in its run at tt, 2026-12-21 17:56 (signoff sim signoff/correlator.toml model --corner tt)
+`define MODEL_PARAMS .SHARE_RATIO(0.891615), .FOLLOWER_GAIN(0.994010), .SMALL_LOSS(-4.957160e-04), .STATIC_OFFSET(-7.272999e-05), .SUPPLY_GAIN(-7.744203e-05), .NOISE(2.366210e-04), .CELL_GAIN_SIGMA(9.049552e-04), .CELL_OFFSET_SIGMA(1.942366e-04), .CELL_OFFSET_CORRELATION(0.5460), .FOLLOWER_SIGMA(2.276432e-04), .COMPARATOR_SIGMA(1.603377e-03), .FULL_SCALE(0.2)

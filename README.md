@@ -11,12 +11,13 @@ the 200 fF ADC load, a StrongARM comparator decides the bit, and a SystemVerilog
 ports and every figure.
 
 ```
+ VDD ─► follower, comparator, sequencer        VDRV ─► switch drivers        VSS
  INP,INN ──┬──────────────► bank A (64 cells) ──BUSA──┐ SEL_A
  (CM 0.25) └──────────────► bank B (64 cells) ──BUSB──┤ SEL_B
  VCM ─────────────────────► both banks                ▼
  CLK,RST_N,ROW[5:0] ─► sequencer ─► switch drivers    FOL ─► PMOS follower pair ─► OUTP,OUTN (200 fF each)
-                        ▲   (logic)   (VDRV supply)                 │
-                        └── BIT ◄──── StrongARM ◄───────────────────┘    IBIAS ─► mirror bias
+                        │ ▲   (logic)                                     │         IBIAS ─► mirror bias
+   BIT,BIT_VALID,HOLD ◄─┘ └─── CMP_Q ◄──── StrongARM ◄───────────────────┘
 ```
 
 ## Results

@@ -143,90 +143,163 @@ follower pair and the comparator) and is driven by the sequencer's own outputs, 
 and the model run back to back in Icarus. It keeps each sampled chip in its cell and, once a bank
 shares, gives
 
-    OUTP - OUTN = G (m + n) - L (m + n) (1 - ((m + n) / 0.2 V)^2) + offset + k_supply x ripple
+    m = mean(c_i ((1 + e_i) x_i + o_i))
+    OUTP - OUTN = G (m + n) - L (m + n) (1 - ((m + n) / 0.2 V)^2) + static offset
+                  + follower offset + k_supply x ripple
 
-with m the signed mean of the bank's 64 chips, G = r x a_f, and n one draw of the input-referred
-noise for each shared symbol from `$dist_normal` with a fixed seed. L carries a loss of the
-smaller correlations against the line through full scale, which vanishes at +/-200 mV. The
-comparator decides the sign of the output at the rising comparator clock. `model/README.md`
-describes the model's ports and its harness.
+with c_i the code sign of cell i, x_i its chip, G = r x a_f, and n one draw of the input-referred
+noise for each shared symbol. L carries a loss of the smaller correlations against the line
+through full scale, which vanishes at +/-200 mV. Each model instance is one die: it draws a gain
+error e_i and an offset o_i for every cell of both banks (o_i for each crossbar side, with the
+correlation between the sides that the cell runs measure), the follower pair's offset and the
+comparator's trip point, each from a seeded Gaussian. The comparator decides whether the output
+lies above its trip point at the rising comparator clock. `model/README.md` describes the
+model's ports and its harness.
 
 The `model` bench writes the parameters of each corner into `model/params/CORNER.svh` from block
-runs at that corner: r from the extracted bank sharing the code pattern of row 5 onto its load,
-a_f from the follower with its loads, the offset and L from the same share run at +/-200,
-+/-100, +/-50, +/-10 and 0 mV, k_supply from a 50 mV step of VDRV on the holding bank's gate
-lines, and the noise from the noise bench's method. It then runs the cheapest transistor circuit
-that keeps the real sampling sequence (one extracted bank with its 64 driver slices, phase
-generator and line buffers, the sequencer under d_cosim and the follower with its loads, row 5
-matched at -100 mV and read at chip 8 of the share symbol, 0.6 us) and compares the model's gain
-on the same pattern with it.
+runs at that corner:
 
-| Model parameter (`model` bench, CI run) | tt | slow_cold | fast_hot |
+| Parameter | Block run |
+|---|---|
+| r, L, k_supply | the extracted bank sharing the code pattern of row 5 onto its load at +/-200, +/-100, +/-50 and 0 mV, with a 50 mV step of VDRV on the holding bank's gate lines in the last pass |
+| a_f | the follower with its loads, DC |
+| static offset | the extracted bank sharing a zero input, one pass from the operating point at reltol 1e-5 |
+| noise | the noise bench's method on the extracted bank |
+| sigma of e_i and o_i, correlation of o_i between XP and XN | one sample cell and its driver slice (schematic) with the kit's mismatch, seeds 1 to 50, sampling +200, -200 and 0 mV and sharing onto a fixed 6.4 pF load with XP and with XN |
+| sigma of the follower's offset and of the comparator's trip point | the follower, the StrongARM and their loads (schematic) with mismatch, seeds 1 to 30, a zero input and then a search of eight single decisions, each from the operating point |
+
+In the share run the other bank at rest is replaced by the 2.54 fF that it presents to each FOL
+line, because its idle devices took 40% of the run's CPU. The comparator runs draw the same dies
+as the comparator bench, and at tt their trip points agreed with that bench's 30 seeds within
+0.09 mV rms (sigma 1.60 against 1.62 mV, `signoff sim signoff/correlator.toml comparator --corner
+tt`, 2026-12-21 17:32). The bench then runs the cheapest transistor circuit that keeps the real
+sampling sequence (one extracted bank with its 64 driver slices, phase generator and line
+buffers, the sequencer's outputs and the follower with its loads, row 5 matched at -100 mV and
+read once the shared output has settled) and compares the model's gain on the same pattern with
+it.
+
+The table gives the model bench runs of 2026-12-21 outside CI (`signoff sim
+signoff/correlator.toml model --corner CORNER`, tt and slow_cold at 17:56, fast_hot at 18:04),
+which wrote the parameters in `model/params/`:
+
+| Model parameter (`model` bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| r, bus over sampled differential | 0.8916 | 0.9002 | 0.8811 |
+| r, bus over sampled differential | 0.8916 | 0.9003 | 0.8811 |
 | a_f, output over bus differential | 0.9940 | 0.9931 | 0.9945 |
-| G = r x a_f | 0.8862 | 0.8940 | 0.8762 |
-| L, small-correlation loss (V/V) | -0.00071 | -0.00108 | -0.00043 |
-| offset (mV) | -0.069 | -0.052 | -0.089 |
-| k_supply (V/V) | -7.8e-5 | -7.0e-5 | -8.6e-5 |
-| input-referred noise (uV rms) | 241.7 | 219.4 | 270.4 |
-| model's gain on the comparison pattern | 0.8875 | 0.8953 | 0.8774 |
-| transistors' gain, comparison run | 0.8854 | 0.8931 | 0.8759 |
-| gain error (%), specification <= 2 | 0.23 | 0.25 | 0.18 |
+| G = r x a_f | 0.8863 | 0.8941 | 0.8762 |
+| L, small-correlation loss (V/V) | -0.00050 | -0.00097 | -0.00036 |
+| static offset at the output (mV) | -0.073 | -0.063 | -0.087 |
+| k_supply (V/V) | -7.7e-5 | -7.0e-5 | -8.6e-5 |
+| input-referred noise (uV rms) | 236.6 | 215.1 | 264.4 |
+| sigma of e_i (%) | 0.090 | 0.091 | 0.091 |
+| sigma of o_i, input-referred (uV) | 194 | 139 | 291 |
+| correlation of o_i between XP and XN | 0.55 | 0.45 | 0.62 |
+| sigma of the follower's offset at the output (mV) | 0.228 | 0.218 | 0.237 |
+| sigma of the comparator's trip point at the output (mV) | 1.60 | 1.68 | 1.58 |
+| model's gain on the comparison pattern | 0.8874 | 0.8954 | 0.8774 |
+| transistors' gain, comparison run | 0.8859 | 0.8910 | 0.8776 |
+| gain error (%), specification <= 2 | 0.17 | 0.50 | 0.02 |
 
-The model's gain lies within a quarter of a percent of the transistors at every corner. The
-planted fault `model_sign_swap` swaps the crossbar words of slices 0 to 7 of bank A in the
-drivers, which the block runs never see, and takes the comparison run's gain to about three
-quarters. In the CI run's faults check the row read 33.64%, 33.67% and 33.57% at tt, slow_cold
-and fast_hot with the fault planted, against 0.18 to 0.25% without it.
+The block runs and the comparison run come from the extracted bank, the cell, follower and
+comparator runs from schematics, and the model from these parameters. The planted fault
+`model_sign_swap` swaps the crossbar words of slices 0 to 7 of bank A in the drivers, which the
+block runs never see, and takes the comparison run's gain to about three quarters. In the CI
+run's faults check the row read 33.64%, 33.67% and 33.57% at tt, slow_cold and fast_hot with the
+fault planted, against 0.18 to 0.25% without it.
 
 The transfer bench's smaller outputs fall short of the line through its +/-200 mV points. In the
 CI run the -100 and +50 mV symbols lost 0.47 and 0.17 mV at slow_cold, 0.07 and 0.12 mV at tt,
 and -0.09 and 0.08 mV at fast_hot. The model's block runs do not show that loss: they read the
-smaller amplitudes slightly above the line, so L comes out small and negative. The comparison
-run, with the real drivers and sequencer, reads 0.16 to 0.22 mV closer to zero than the model at
--100 mV (the gain error above), and a rerun of it at tt with reltol 1e-4, made outside CI while
-the bench was written, moved its output by 0.003 mV only. A transfer run at slow_cold at
-reltol 1e-4 with the default chgtol (plain ngspice on the CI run's deck, 2026-12-21, 10:22 to
-12:46, outside CI) read 178.57, -89.01, 44.37 and -178.44 mV, a loss of 0.18 and 0.32 mV, so the
-loss is no artefact of the solver settings. It comes with the real drivers and sequencer, which
-the block runs replace by ideal 100 ps edges. The model does not carry it yet, and it stands in
-the gain error above.
+smaller amplitudes slightly above the line, so L comes out small and negative. A transfer run at
+slow_cold at reltol 1e-4 with the default chgtol (plain ngspice on the CI run's deck,
+2026-12-21, 10:22 to 12:46, outside CI) read 178.57, -89.01, 44.37 and -178.44 mV, a loss of
+0.18 and 0.32 mV, so the loss is no artefact of the solver settings. It comes with the real
+drivers and sequencer, which the block runs replace by ideal 100 ps edges. The model does not
+carry it yet, and it stands in the gain error above.
+
+### Orthogonal residual
+
+The model bench reads the model as the orthogonal bench reads the transistors: one user at
++200 mV matched on row 5 in bank A, then on row 37 in bank B read on row 5, one data sign, the
+static offset included and the noise left out. Over eight model seeds:
+
+| Orthogonal residual (% of matched) | Median | Worst | Source |
+|---|---|---|---|
+| transistors, 8 mismatch seeds | 0.11 | 0.214 | extracted bank with mismatch, orthogonal bench, CI run of 451e416 |
+| transistors without mismatch | 0.012 | | extracted bank, the whole-circuit orthogonal bench of commit 02c1330 with `--samples 0` at tt, 2026-12-21 17:05 |
+| model, 8 seeds, tt | 0.055 | 0.196 | model, model bench run at tt above |
+| model, 8 seeds, slow_cold | 0.056 | 0.179 | model, model bench run at slow_cold above |
+| model, 8 seeds, fast_hot | 0.047 | 0.218 | model, model bench run at fast_hot above |
+
+Most of the residual is the follower pair's offset, 0.23 mV sigma at the output or 0.13% of the
+matched 177 mV, which the output carries whatever the row. The cells' leak and code-dependent
+offset add about 0.01% each, and the bank without mismatch shows no gradient along its halves
+(`doc/failures.md`, "Noise floor and orthogonal residual").
 
 ### Dynamic range and bit-error rate
 
 The dynamic range is the ratio of the full-scale 200 mV correlation to the smallest amplitude of
-the wanted user (row 5) whose bit-error rate is 1e-3, with three other users on rows 19, 42 and
-60 sharing the rest of the full scale and every user sending random data. The rate is predicted
-from the signal, offset and rms noise of the model's held outputs at each amplitude, assuming
-Gaussian noise. The comparator's own offset is not in the model. The paper "A 75mW 128MHz
-DS-CDMA Baseband Correlator for High-Speed Wireless Applications" (Experimental Results) gives
-54 dB as the ratio of the largest to the smallest user amplitude that it measured with one user
-and a pilot tone of equal power. Our figure of about 48 dB misses the stretch row's 55 dB,
-because one correlation's input-referred noise (220 to 270 uV rms) is about a third of the
-0.77 mV amplitude that gives a rate of 1e-3. Full scale over that noise alone would read about
-58 dB.
+the wanted user (row 5) whose bit-error rate on the held output is 1e-3, with three other users
+on rows 19, 42 and 60 sharing the rest of the full scale and every user sending random data.
+The rate is predicted from the signal, offset and rms noise of the model's held outputs at each
+amplitude, assuming Gaussian noise, for each of eight model seeds with every term in. The
+figure is the median seed, and the worst is given beside it.
 
-`make ber` (model at tt, four users, 2000 symbols an amplitude, 2026-12-21, 11:39, commit
-6743f63) counted the decisions against the rate predicted from the held outputs:
+`make dynamic_range` (model at tt with the parameters above, 200 symbols an amplitude, 0 to
+72 dB below full scale in 3 dB steps, 2026-12-21 18:05) read:
 
-| Wanted amplitude (mV) | Below full scale (dB) | Signal (mV) | Noise (uV rms) | Predicted BER | Errors | Decisions |
+| Model seed | Four users (dB) | One user and a pilot (dB) | BIT, comparator 3 sigma off (dB) |
+|---|---|---|---|
+| 1 | 47.0 | 40.9 | 30.0 |
+| 2 | 48.0 | 42.1 | 31.0 |
+| 3 | 49.0 | 42.9 | 30.6 |
+| 4 | 48.0 | 41.5 | 30.0 |
+| 5 | 49.8 | 42.6 | 31.0 |
+| 6 | 47.8 | 41.5 | 30.4 |
+| 7 | 46.1 | 39.1 | 29.9 |
+| 8 | 48.4 | 41.8 | 30.5 |
+| median | 48.0 | 41.7 | 30.5 |
+| worst | 46.1 | 39.1 | 29.9 |
+
+The second column takes the conditions of "A 75mW 128MHz DS-CDMA Baseband Correlator for
+High-Speed Wireless Applications" (Experimental Results), one user and a pilot of equal power,
+whose 54 dB is the ratio of the largest to the smallest user amplitude. Here the pilot is row 0
+with no data, the largest user amplitude is 100 mV, where user and pilot together reach full
+scale, and the smallest is again the one with a rate of 1e-3 on the held output. Like with like,
+the model reads 41.7 dB against the paper's 54 dB. The third column is the range of the BIT
+output on a die whose comparator trips 4.8 mV (three sigma) off zero, on the side that costs
+more: the trip point, not the noise, then sets the smallest amplitude, near 6 mV.
+
+The stretch row's 55 dB is missed by about 7 dB on the median seed and 9 dB on the worst,
+because one correlation's input-referred noise (215 to 264 uV rms) is about a third of the
+0.8 mV amplitude that gives a rate of 1e-3, and the follower's offset (0.26 mV sigma
+input-referred) moves the threshold on every die. The mismatch terms cost 0.8 dB on the median
+seed and 2.2 dB on the worst: the same eight seeds with the mismatch left out (`+model_matched`,
+the same parameters and data, 2026-12-21 18:20) read 48.8 and 48.3 dB.
+
+`make ber` (same parameters, four users, 2000 symbols an amplitude for each of the eight seeds,
+2026-12-21 18:09) counted BIT against the rate predicted from the held outputs with each seed's
+own trip point:
+
+| Wanted amplitude (mV) | Below full scale (dB) | Held output's predicted BER, median seed | Worst seed | BIT errors | Expected from each seed's trip point | Decisions |
 |---|---|---|---|---|---|---|
-| 0.200 | 60.0 | 0.1770 | 210.6 | 0.215 | 427 | 2000 |
-| 0.283 | 57.0 | 0.2564 | 214.1 | 0.129 | 258 | 2000 |
-| 0.399 | 54.0 | 0.3554 | 216.9 | 0.0605 | 124 | 2000 |
-| 0.564 | 51.0 | 0.4989 | 213.3 | 0.0136 | 19 | 2000 |
-| 0.796 | 48.0 | 0.7005 | 214.4 | 0.000926 | 0 | 2000 |
-| 1.002 | 46.0 | 0.8901 | 216.8 | 4.44e-05 | 0 | 2000 |
-| 1.262 | 44.0 | 1.1122 | 214.5 | 3.32e-07 | 0 | 2000 |
+| 0.200 | 60.0 | 0.224 | 0.397 | 7378 | 7350 | 16000 |
+| 0.283 | 57.0 | 0.153 | 0.338 | 7167 | 7137 | 16000 |
+| 0.399 | 54.0 | 0.0677 | 0.239 | 6741 | 6752 | 16000 |
+| 0.564 | 51.0 | 0.0181 | 0.124 | 6189 | 6196 | 16000 |
+| 0.796 | 48.0 | 0.00119 | 0.0228 | 5378 | 5406 | 16000 |
+| 1.002 | 46.0 | 5.09e-05 | 0.00278 | 4892 | 4886 | 16000 |
+| 1.262 | 44.0 | 5.95e-07 | 0.000124 | 4418 | 4441 | 16000 |
 
 ![Bit-error rate of the wanted user against its amplitude, model at tt](ber.png)
 
-`make dynamic_range` (same model, 200 symbols an amplitude) read 48.3 dB, with a rate of 1e-3 at
-0.773 mV. The model bench's shorter sweep in the CI run read 47.9, 48.7 and 47.6 dB at tt,
-slow_cold and fast_hot.
+The counted BIT errors agree with the count that the held outputs and each seed's trip point
+predict within 1%. At these amplitudes the comparator's trip point (1.6 mV sigma) decides most
+of BIT's errors. The model bench's shorter sweep (48 symbols an amplitude, 0 to 66 dB in 6 dB
+steps) read a median of 47.9, 48.6 and 47.5 dB and a worst of 45.1, 46.2 and 43.4 dB at tt,
+slow_cold and fast_hot in the runs above.
 
-![Bit-error rate over the whole amplitude range, model at tt](dynamic_range.png)
+![Bit-error rate over the whole amplitude range, eight model seeds at tt](dynamic_range.png)
 
 ## Sequencer
 

@@ -434,11 +434,11 @@ the 2 ns cap, because their held output at those settings lay within 0.006 mV of
 while a tenth of the gain's smallest margin (its spread at fast_hot, 4.9 points from the 6% bar)
 is 0.2 mV on this output.
 
-The model bench's comparison run (one extracted bank with its drivers, the sequencer and the
-follower, 0.6 us) runs at reltol 1e-3 with the default chgtol. Rerun at tt with reltol 1e-4
-while the bench was written (outside CI), it read -88.545 mV against -88.542 mV, for 689 CPU
-seconds and 81,392 Newton iterations against 326 and 39,318, so the cheaper setting stays and
-keeps the bench inside 10 CPU-minutes a corner. Its block runs (share, follower, noise) run at
+The model bench's comparison run (one extracted bank with its drivers, the sequencer under
+d_cosim and the follower, 0.6 us) ran at reltol 1e-3 with the default chgtol until the traced
+run below. Rerun at tt with reltol 1e-4 while the bench was written (outside CI), it read
+-88.545 mV against -88.542 mV, for 689 CPU seconds and 81,392 Newton iterations against 326
+and 39,318. Its block runs (share, follower, noise) run at
 reltol 1e-4, because the share run at the whole-circuit settings read a gain of 0.910 instead of
 0.886.
 
@@ -464,3 +464,128 @@ their own shell sessions were reniced to 19 when the clean-clone CI run of 2026-
 began, yet each kept a whole core beside the eight sign-off runs, because the kernel shares the
 CPU between session groups before it looks at a process's nice value. Writing 19 into each
 run's `/proc/PID/autogroup` gave the sign-off runs their cores back six minutes into sign-off.
+
+**The model bench's comparison run with the sequencer's outputs as sources.** The comparison run
+(bank A with its drivers and the follower, the sequencer under d_cosim, reltol 1e-3 with the
+default chgtol) took 39,318 Newton iterations and 658 CPU seconds at tt in a `signoff sim` of the
+model bench (2026-12-21, 17:01, beside other runs), and the model fault reruns it at every corner
+after the rows. It now takes the sequencer's outputs from an Icarus trace of the RTL
+(`verif/sequencer_trace.sv`, `signshare/sequencer_trace.py`), each output a PWL source that
+leaves seq_delay plus the input bridge's 10 ps after its trace time, with the bridges' 100 ps
+edges. With the same solver settings the traced run read -88.542 mV at chip 8, as the d_cosim
+run did, in 32,434 iterations, because without XSPICE parts ngspice keeps its own trtol of 7.
+The output is now read at chip 6, 22 ns after share and close to the share run's own read at
+24 ns.
+
+Each setting below was run with plain ngspice on the traced deck (2026-12-21, 17:05 to 18:20,
+beside other runs) and read at chip 6 against a reference at reltol 1e-4 and the default chgtol,
+at tt and at slow_cold, where the gain row has the least margin (0.25% against 2%, so a tenth
+of it is 0.175%):
+
+| Comparison run, traced | tt (mV) | Newton iterations, CPU (s) | slow_cold (mV) | Newton iterations, CPU (s) |
+|---|---|---|---|---|
+| reference, reltol 1e-4 | -88.5072 | 68,090, 976 | -89.2627 | 72,475, 996 |
+| reltol 1e-3 | -88.5042 | 32,434, 515 | | |
+| reltol 2e-3, chgtol 1e-12 | -88.5859 | 15,555, 215 | -89.1021 | 16,567, 230 |
+| reltol 1e-3, chgtol 1e-12 | | | -89.0514 | 18,275, 257 |
+| reltol 2e-3 | | | -89.2305 | 27,291, 413 |
+| reltol 3e-3 | | | -89.2375 | 22,804, 336 |
+| reltol 5e-3, chgtol 1e-13 | | | -89.1986 | 23,781, 333 |
+| reltol 2e-3, chgtol 1e-13 | -88.5279 | 20,942, 304 | -89.2159 | 20,335, 307 |
+
+chgtol 1e-12 read slow_cold 0.18% low, just past a tenth of the margin. The run now uses reltol
+2e-3 with chgtol 1e-13, within 0.05% of the reference at both corners, for about half the
+iterations of the d_cosim run. That is not the third that was aimed at: the run samples all 64
+chips with about 47 time points a chip, and the looser settings that would cut more moved the
+output too far.
+
+## Noise floor and orthogonal residual
+
+The runs in this section were made outside CI on 2026-12-21 to find what sets the model's
+floor and the transistors' orthogonal residual. Nothing in the design was changed after them.
+For the stretch row's 55 dB the wanted amplitude at a rate of 1e-3 is 0.36 mV, which leaves
+about 0.11 mV rms input-referred for everything but the signal. We split that as 80 uV of noise,
+50 uV of code-dependent offset, 50 uV of leak from three users of about 66 mV (0.043% a row
+pair) and at most 20 uV of static offset.
+
+**Random mismatch of one cell is inside its budget.** The model bench's cell runs put one
+sample cell (schematic) and its driver slice with the kit's mismatch through seeds 1 to 50.
+Each seed samples +200, -200 and 0 mV through its slice and shares onto a fixed 6.4 pF load
+without mismatch, once with XP and once with XN. The model bench runs at each corner (`signoff
+sim signoff/correlator.toml model --corner CORNER`, tt and slow_cold started at 17:56, fast_hot
+at 18:04) read:
+
+| Cell, 50 seeds | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sigma of the gain error e_i (%) | 0.0905 | 0.0905 | 0.0907 |
+| correlation of e_i between XP and XN | 0.99998 | 0.99999 | 1.0000 |
+| sigma of the offset o_i, input-referred (uV) | 194 | 139 | 291 |
+| correlation of o_i between XP and XN | 0.55 | 0.45 | 0.62 |
+| mean of o_i with XP and with XN (uV) | -27 and -14 | -17 and -6 | -40 and -24 |
+
+The gain error is the MIM capacitor's own mismatch and follows the cell whichever side shares.
+About half of the offset comes with the cell on both sides (the bottom-plate switches) and the
+rest with each crossbar pair. Over a 64-chip code these give a leak of sigma_e / 8 = 0.011% of
+another user a row pair and a code-dependent offset of sigma_o / 8 = 17 to 36 uV rms, inside
+the 0.043% and 50 uV of that split.
+
+**The follower pair's offset sets the orthogonal residual.** The orthogonal bench's transistors
+read a median of 0.11% and a worst of 0.214% over eight seeds in the CI run of 451e416. The
+same whole-circuit deck, that of commit 02c1330, without mismatch (`signoff sim
+signoff/correlator.toml orthogonal --corner tt --samples 0`, 17:05, extracted bank, 34,306
+Newton iterations, 1,042 CPU seconds) read 176.905 mV matched and +0.021 mV on row 37, a
+residual of 0.012%. Rows 5 and 37 differ by
+Walsh pattern 32, the two halves of the bank, so a gradient along the bank would show here, and
+no gradient of note is at work. The cells' random terms above give about 0.011% each. What the
+cell runs leave out is the follower pair's own offset, which the orthogonal bench reads with
+the output. The model bench's comparator runs (follower, StrongARM and loads with mismatch,
+seeds 1 to 30) read it at zero input: sigma 0.228, 0.218 and 0.237 mV at the output at tt,
+slow_cold and fast_hot, 0.13% of a matched 177 mV. The model now draws it for every die, and its
+residual over eight model seeds at tt is 0.055% median and 0.196% worst, beside the
+transistors' 0.11% and 0.214%. Input-referred, the follower's offset (0.26 mV sigma) is more
+than twice the whole 0.11 mV rms, and the split above has no line for it.
+
+**An orthogonal bench of one bank loses the follower's offset.** The orthogonal bench was tried
+at bank level, with bank A alone (its slices, the phase generator, the line buffers, the
+follower and the comparator), the sequencer's outputs as sources from its trace, the matched
+symbol sampled in symbol 0 and the row-37 user in symbol 2 on the same cells. Seeds 1 and 2 at
+tt (`signoff sim ... orthogonal --corner tt --samples 2`, 17:07, extracted bank, 46,815 and
+46,381 Newton iterations, 794 and 790 CPU seconds) read residuals of 0.0032% and 0.0027%, an
+orthogonal output of +5.6 and -4.7 uV. The whole circuit with the same traced sources read
+0.153% and 0.040% for the same seeds (33,952 and 33,886 iterations, 900 and 895 CPU seconds),
+as the d_cosim deck does. With the matched symbol's input at zero, that whole-circuit deck still
+read -0.356 and -0.102 mV on bank A and -0.403 and -0.208 mV on bank B (seeds 1 and 2, 929 and
+918 CPU seconds), so the residual is an offset of the read path and not a leak of the matched
+symbol. A DC sweep of the follower pair alone with the kit's mismatch (seeds 1 to 6) read
+offsets of -0.288, -0.006, +0.529, +0.109, -0.235 and -0.043 mV at the output, the scale of that
+offset. Why the one-bank netlist showed almost none of it was not found. The bank-level bench
+was not kept: it costs more than the whole circuit (a third symbol is needed), and the
+orthogonal bench stays the whole circuit under d_cosim.
+
+**The share run's 0 mV pass is not the static offset to 20 uV.** At reltol 1e-4 the model
+bench's share run (extracted bank, tt) read -0.043 mV on its 0 mV pass after a -50 mV pass and
+-0.112 mV with the -50 and +50 mV passes swapped. At reltol 1e-5 the two orders read -0.073 and
+-0.082 mV (17:37, 108 and 102 CPU seconds), and a zero-input pass alone from the operating point
+at 1e-5 read -0.0727 mV (17:38, 8.7 CPU seconds). The model bench now takes the static offset
+from that single pass: -0.0727, -0.0628 and -0.0872 mV at the output at tt, slow_cold and
+fast_hot (runs above), against a budget of 20 uV. Its source has not been looked for yet.
+
+**The hold term falls as 1/sqrt(C).** The noise bench at fast_hot (`signoff sim
+signoff/correlator.toml noise --corner fast_hot`, 17:26, extracted bank) was copied and rerun
+with plain ngspice with the kit's cap_cmim added at OUTP and OUTN, 36.46 um and 63.19 um square
+(2 and 6 pF at typical, 1.80 and 5.40 pF at bcs). An AC probe of each deck read the output node's
+capacitance, and the estimate's terms were taken with `signshare.noise`:
+
+| Added a side | Output node (pF) | Hold term (uV) | 1/sqrt(C) from the first row (uV) | Estimate (uV) | CPU (s) |
+|---|---|---|---|---|---|
+| none | 0.597 | 260.7 | | 264.4 | 3.2 |
+| 2 pF | 2.398 | 126.0 | 130.1 | 133.6 | 2.9 |
+| 6 pF | 6.000 | 80.8 | 82.2 | 92.2 | 3.0 |
+
+The hold term follows 1/sqrt(C) within 3%, slightly below it, so sizing the output capacitance
+by that scaling holds at fast_hot. With 6 pF the estimate is 92 uV, of which the sampled kT/C is
+41 uV and the reset term 16 uV. An estimate of 80 uV needs a hold term of 66 uV, about 9.2 pF at
+the output node by the same scaling, or less sampled kT/C from a larger Cs. The probe read an
+output conductance of 0.72 mS a side, which with 6 pF gives a time constant of 8.3 ns and 76 ns
+to settle to 0.01%, inside the 101 ns from share to HOLD. The comparator's read at 39 ns after
+share was not simulated with the added capacitance.
