@@ -93,13 +93,18 @@ crossed_function: all
 	signoff sim $(CONFIG) function --corner fast_hot --at vdd=1.14 --at vdrv=1.14 \
 		--at seq_delay=1.1e-9 --out build/crossed_function/fast_hot_low
 
-# supply error at eight ripple phases, 12.5 ns apart from the share edge, at typical
+# supply error at eight ripple phases, 12.5 ns apart from the share edge, at every corner
 RIPPLE_SHIFTS := 0,1.25e-8,2.5e-8,3.75e-8,5e-8,6.25e-8,7.5e-8,8.75e-8
+SWEEP_CORNERS ?= tt slow_cold fast_hot
 supply_sweep: all
-	signoff sim $(CONFIG) supply --corner tt --at ripple_shift=$(RIPPLE_SHIFTS) -j 8 \
-		--out build/sweep/supply
-	$(PYTHON) -m signshare.sweep build/sweep/supply/spec/values.csv supply ripple_shift \
-		--period 1e-7 > build/sweep/supply_sweep.md
+	rm -f build/sweep/supply_sweep.md
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim $(CONFIG) supply --corner $$corner --at ripple_shift=$(RIPPLE_SHIFTS) -j 8 \
+			--out build/sweep/supply_$$corner || exit 1; \
+		$(PYTHON) -m signshare.sweep build/sweep/supply_$$corner/spec/values.csv supply ripple_shift \
+			--period 1e-7 >> build/sweep/supply_sweep.md || exit 1; \
+		echo >> build/sweep/supply_sweep.md; \
+	done
 	cat build/sweep/supply_sweep.md
 
 .PHONY: logic
@@ -131,7 +136,7 @@ PLOTS_RUN ?= build/signoff/correlator
 BER_PNG ?= build/model/ber.png
 DYNAMIC_RANGE_PNG ?= build/model/dynamic_range.png
 plots:
-	$(PYTHON) -m signshare.datasheet_plots --run $(PLOTS_RUN) --sweep build/sweep/supply/spec/values.csv \
+	$(PYTHON) -m signshare.datasheet_plots --run $(PLOTS_RUN) --sweep build/sweep/supply_tt/spec/values.csv \
 		--stimulus build/stim/transfer.json --ber $(BER_PNG) --period 1e-7 --out doc
 	@test -s $(DYNAMIC_RANGE_PNG) || { echo "no $(DYNAMIC_RANGE_PNG): run make dynamic_range"; exit 1; }
 	cp $(DYNAMIC_RANGE_PNG) doc/dynamic_range.png

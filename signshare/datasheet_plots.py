@@ -358,7 +358,7 @@ def main(argv=None):
     arguments = argparse.ArgumentParser(prog="python3 -m signshare.datasheet_plots")
     arguments.add_argument("--run", default="build/signoff/correlator",
                            help="folder of a whole signoff run")
-    arguments.add_argument("--sweep", default="build/sweep/supply/spec/values.csv",
+    arguments.add_argument("--sweep", default="build/sweep/supply_tt/spec/values.csv",
                            help="values.csv of the ripple phase sweep")
     arguments.add_argument("--stimulus", default="build/stim/transfer.json")
     arguments.add_argument("--limits", default="signoff/correlator.limits.toml")

@@ -23,9 +23,8 @@ ports and every figure.
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` in a clean clone with an empty HOME,
-started on 2026-12-21 at 10:31 (commit 451e416), which ended green with SIGNOFF PASS on
-`signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml` and 277 tests passed.
-The run of commit 40cde9f (11:42) read every figure the same.
+started on 2026-12-21 at 18:28 (commit ac920cc), which ended green with SIGNOFF PASS on
+`signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml` and 360 tests passed.
 "Extracted bank" means both banks from the drawn bank's C-only extraction with every other block
 its schematic. signoff's own tables call those rows "schematic" because the blocks beside the bank
 stay schematic.
@@ -33,70 +32,60 @@ stay schematic.
 | Row | Specification | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | correct decisions of two, four users at +/-50 mV | 2 | 2 | 2 | 2 | function | extracted bank |
-| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.885 | 0.891 (+0.8%) | 0.875 (-1.1%) | transfer | extracted bank |
-| deviation from a line (% of full scale) | <= 1 | 0.054 | 0.193 | 0.028 | transfer | extracted bank |
-| orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.214, median 0.11 | | | orthogonal | extracted bank, mismatch |
-| supply error with VDRV ripple (mV) | <= 0.5 | 0.097 | 0.080 | 0.116 | supply | extracted bank |
-| input-referred noise, estimate (uV rms) | <= 400 | 242 | 219 | 270 | noise | extracted bank |
+| correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.885 | 0.891 (+0.7%) | 0.875 (-1.1%) | transfer | extracted bank |
+| deviation from a line (% of full scale) | <= 1 | 0.054 | 0.248 | 0.043 | transfer | extracted bank |
+| orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.207, median 0.104 | | | orthogonal | extracted bank, mismatch |
+| supply error with VDRV ripple (mV) | <= 0.5 | 0.097 | 0.078 | 0.115 | supply | extracted bank |
+| input-referred noise, estimate (uV rms) | <= 400 | 237 | 215 | 264 | noise | extracted bank |
 | comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.62 | | | comparator | schematic, mismatch |
-| power with the sequencer (mW) | <= 1.5 | 1.280 | | | power | extracted bank, routed sequencer |
-| model against transistors on gain (%) | <= 2 | 0.23 | 0.25 | 0.18 | model | model and extracted bank |
+| power with the sequencer (mW) | <= 1.5 | 1.275 | | | power | extracted bank, routed sequencer |
+| model against transistors on gain (%) | <= 2 | 0.24 | 0.37 | 0.19 | model | model and extracted bank |
 | logic bench failures, symbols checked | 0, >= 16 | 0, 24 | | | logic | RTL and model |
-| sequencer setup and hold slack (ns), routing violations | >= 0, >= 0, 0 | 0.024, 0.064, 0 | | | flow | routed netlist, slow and fast Liberty |
+| sequencer setup and hold slack (ns), routing violations | >= 0, >= 0, 0 | 0.244, 0.134, 0 | | | flow | routed netlist, slow and fast Liberty |
 | wrong decisions of the decision bench (own) | 0 | 0 | 0 | 0 | decision | schematic |
 | follower source VSD - VDSAT at +200 mV (mV, own) | >= 100 | 289 | 179 | 474 | transfer | extracted bank |
 | settling of one cell (%, own) | <= 0.05 | 0.00004 | 0.0284 | 0.000002 | track | schematic |
 | strobe margin before PH1E (ns, own) | >= 0 | 0.426 | 0.342 | 0.255 | strobe | schematic |
 | old bank's cell 0 gates at the bank switch, BANK 1 ns late (mV, own) | <= 100 | 0.21 | 0.13 | 0.37 | bank_switch | schematic |
+| cell 63's held chip with BANK early (% of full scale, own) | <= 0.05 | 0.033 | 0.034 | 0.025 | bank_early | schematic |
 | held-sample loss, cell 0 less cell 63 (% of full scale, own) | <= 0.1 | 0.0003 | 0 | 0.040 | droop | schematic |
 | ZERO line to 90% (ns, own) | <= 1 | 0.657 | 0.804 | 0.501 | line | schematic |
 | bank's share ratio r (V/V, own) | >= 0.88 | 0.892 | 0.901 | 0.880 | bank_ratio | extracted bank |
 | extracted gain, stretch (V/V) | >= 0.9 | 0.885 | 0.891 | 0.875 | transfer | extracted bank |
-| dynamic range on the model, stretch (dB) | >= 55 | 47.9 | 48.7 | 47.6 | model | model |
+| dynamic range on the model, median and worst of 8 dies, stretch (dB) | >= 55 | 47.9, 45.1 | 48.6, 46.2 | 47.5, 43.4 | model | model |
 
 Every row of the specification is met, and so are the project's own rows. The two stretch rows
-are missed: the gain by 2 to 3%, because the drawn bank's buses and crossbar junctions share
-part of the sampled charge, and the dynamic range by about 7 dB, because the noise of one
-correlation (220 to 270 uV rms) sits a third of the way to the smallest amplitude that decides
-with a bit-error rate of 1e-3. `signoff/pending` is empty. The decisions also hold at the two
-temperature-crossed corners (`make crossed_function`, `doc/crossed_corners.md`), and the
-decision bench at all four crossed corners.
+are missed. The gain misses by 1 to 3%, because the drawn bank's buses and crossbar junctions take
+part of the sampled charge. The dynamic range misses by about 7 dB on the median die, because the
+noise of one correlation (215 to 264 uV rms) and the follower pair's offset (0.23 mV sigma at the
+output) sit close to the 0.8 mV amplitude that decides with a bit-error rate of 1e-3
+(`doc/datasheet.md`). `signoff/pending` is empty. The decisions also hold at the two
+temperature-crossed corners (`make crossed_function`, `doc/crossed_corners.md`), and the decision
+bench at all four crossed corners.
 
 ## CI time
 
-The specification aims CI at 30 minutes. The clean-clone run of commit 40cde9f (started
-2026-12-21 at 11:42, nothing else on the machine but one ngspice run outside CI at the lowest
-priority) took 53.1 minutes on 8 cores, with every figure the same as in the run above: 2.2 for
-the build (the sequencer's flow takes 130 s of it on two cores), 38.6 for the correlator's
-sign-off runs, and 12.3 for its three planted faults, which signoff runs after every row. The
-end is set by the model bench, which starts after the supply and power runs in the order of the
-specification's rows, and then by the model fault, which reruns the model bench at all three
-corners. `signoff/bank.toml`, `signoff/crossed.toml` and the tests run beside the correlator's
-last runs. The run above took 61.4 minutes, because two ngspice runs started outside CI shared
-the machine for the first six minutes of its sign-off (`doc/failures.md`).
+The specification aims CI at 30 minutes. The clean-clone run above took 82.2 minutes on 8
+cores, because the 18 whole-circuit runs alone (function, transfer, orthogonal, supply and power)
+hold 426 of its 508 CPU-minutes, in single-threaded runs of 15 to 41 CPU-minutes each on this
+host. Its decision bench at tt took 26.4 CPU-seconds, so this host is 1.50 times as fast as the
+slowest host of the machine kind (39.7 s), and the run scales to 124 minutes there, over the 100
+that the design allows itself for landing on any host (`doc/failures.md`, "Simulation cost").
+`.ci/run` prints that host factor and the scaled time at its end.
 
-CPU time of one single-thread ngspice run (the total analysis time of ngspice's `rusage all` in
-each run's log, or the model bench's own figures), in the run of commit 40cde9f:
+CPU of each bench in that run, from ngspice's `rusage` in each run's log or the model bench's
+own figures (block benches that call no `rusage` are in the total only):
 
-| Bench | Runs in CI | One run (CPU-min) | Newton iterations (accepted points) at tt | CPU in CI (min) |
-|---|---|---|---|---|
-| function | 3 corners | 22.0 tt, 23.0 slow_cold, 20.0 fast_hot | 77,018 (15,995) | 64.9 |
-| transfer | 3 corners | 16.9 tt, 17.8 slow_cold, 16.7 fast_hot | 63,100 (12,345) | 51.4 |
-| orthogonal | 8 seeds at tt | 8.8 to 11.9 | 34,589 (6,617) at seed 2 | 84.2 |
-| supply | 3 corners | 14.7 tt, 14.2 slow_cold, 15.0 fast_hot | 42,020 (7,577) | 43.9 |
-| power | tt | 11.2, plus the routed sequencer in Icarus and OpenSTA | 32,093 (6,212) | 11.2 |
-| model | 3 corners, and 3 more for its fault | 8.2 tt, 8.8 slow_cold, 7.9 fast_hot (the comparison run 6.2 to 6.8 of it) | | 24.9, and about as much in the fault |
-| decision | 3 corners, and 4 crossed | 0.25 to 0.29 | 106,077 (51,286) | 0.8 |
-| logic, flow bench | once each | under 0.1 | | |
-| noise, comparator (30 seeds), track, strobe, bank_switch, droop, line | once each | not printed (the block decks do not call rusage) | | |
-
-`signoff/bank.toml` took 117 s for DRC, 6 s for LVS and 190 s for its bench at three corners, and
-`signoff/crossed.toml` 123 s for its benches. The function bench costs 2.4 times the Newton
-iterations of its old settings, because the comparator's decision needs ngspice's default charge
-tolerance (`doc/failures.md`, "Simulation cost"), so it misses the design's own aim of 20
-CPU-minutes a run (22.0 at tt). The other aims of the simulation budget are met: 40 for transfer,
-20 for orthogonal, 25 for supply, 20 for power, 10 a corner for the model, 15 wall minutes for the
-flow and 30 for the faults, and 90 minutes for the whole run.
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| orthogonal | 8 seeds at tt | 135.1 |
+| function | 3 corners | 118.3 |
+| transfer | 3 corners | 97.8 |
+| supply | 3 corners | 59.4 |
+| model | 3 corners, and 3 more for its planted fault | 23.4, and about as much in the fault |
+| power | tt | 15.1 |
+| bank_early, decision | 3 corners each | 1.3 each |
+| every process of `.ci/run`, faults, `bank.toml`, `crossed.toml` and tests included | | 507.8 |
 
 ## Getting started
 
@@ -135,7 +124,7 @@ OpenSTA. Longer runs are make targets outside CI, with their results in the data
 | `layout/` | the bank's Magic script and the script of its picture |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `model/` | the real-number model of the analog part and its Icarus harness |
-| `verif/` | the sequencer's self-checking testbench around the model |
+| `verif/` | the sequencer's self-checking testbench around the model, and its timed trace for benches that take its outputs as sources |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, post-route timing |
 | `benches/` | ngspice benches, one a figure family, and the model's block decks |
 | `signshare/` | stimulus, measurement, model and report scripts |
@@ -162,19 +151,20 @@ schematic with the estimated wire loads written beside it.
 | decision | wrong_decisions, regen_ns | follower, StrongARM and loads, nine decisions at +/-2 and +/-50 mV a symbol after each step, each level from both previous latch states, at reltol 1e-4 | 3 corners |
 | noise | input_uv | one bank in hold, the follower and its loads in .noise, plus the kT/C terms of the two switch openings; an estimate | 3 corners |
 | comparator | offset_mv | follower, comparator and loads, slow ramp trip search | 30 seeds at tt |
-| model | gain_error_pct, dynamic_range_db | block runs for the model's parameters, one extracted bank with its drivers, the sequencer and the follower for the transistor gain, and the model in Icarus | 3 corners |
+| model | gain_error_pct, residual_pct, dynamic_range_db, dynamic_range_worst_db | block runs for the model's parameters (a 50-seed Monte Carlo of one cell with its slice and a 30-seed run of the follower and comparator among them), one extracted bank with its drivers, the sequencer's traced outputs and the follower for the transistor gain, and eight model dies in Icarus | 3 corners |
 | logic | failures, symbols_checked | the sequencer and the model in Icarus, four users over 24 symbols, reset released at four clock phases and mid-symbol, ROW changed mid-symbol | once |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the sequencer's reports from `make flow`, each corner timed alone after routing | once |
 | track | settle_error_pct | one cell with its driver slice and the phase generator, strobes `seq_delay` late, a full-scale chip after the opposite one | 3 corners |
 | strobe | strobe_margin_ns, reopen_mv | as track, strobe in one chip only: PH1E of the next chip against the strobe's end | 3 corners |
 | bank_switch | old_bank_mv | the phase generator and cell 0 of each bank with its slice: BANK hands chip 0 to the other bank and back, 1 ns later than its budget after the falling edge of the chip before | 3 corners |
+| bank_early | early_bank_pct | the phase generator, cell 63 and its slice: the chip that cell 63 holds with BANK on the falling edge of chip 63 and 0.1 ns after it, against BANK at its budget | 3 corners |
 | droop | droop_pct | as strobe, a 200 mV chip held for 4 and for 67 chips (cells 63 and 0) | 3 corners |
 | line | line_settle_ns | line buffer driving one bank's ZERO line | 3 corners |
 | bank_ratio | r | the drawn bank (`signoff/bank.toml`): 64 cells sample one pattern and share onto the bus's load in the whole circuit | 3 corners |
 
 `transfer.headroom_mv`, `decision.wrong_decisions`, `track.settle_error_pct`,
-`strobe.strobe_margin_ns`, `bank_switch.old_bank_mv`, `droop.droop_pct` and
-`line.line_settle_ns` are the project's own rows in `signoff/correlator.toml`, and `bank_ratio.r`
+`strobe.strobe_margin_ns`, `bank_switch.old_bank_mv`, `bank_early.early_bank_pct`, `droop.droop_pct`
+and `line.line_settle_ns` are the project's own rows in `signoff/correlator.toml`, and `bank_ratio.r`
 in `signoff/bank.toml`. The others are the specification's.
 
 The function bench runs at reltol 1e-3 with ngspice's default chgtol, the loosest setting whose
@@ -183,4 +173,6 @@ benches that read held outputs or power (transfer, orthogonal, supply, power) ru
 chgtol 1e-12, xtrtol 4 and a 2 ns step cap. Against runs at reltol 1e-4 with the default chgtol,
 the function bench's held output at tt agreed within 0.006 mV, and the transfer bench at
 slow_cold read the gain 0.07% low and the linearity 0.047 points high. `doc/failures.md` gives
-every comparison.
+every comparison. The model bench's comparison run takes the sequencer's outputs from its
+Icarus trace (`verif/sequencer_trace.sv`) with the same delays and edges as d_cosim, and runs at
+reltol 2e-3 with chgtol 1e-13, within 0.05% of a reltol 1e-4 run at tt and slow_cold.

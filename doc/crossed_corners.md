@@ -47,9 +47,11 @@ the position-dependent part of the gain.
 All figures are from the schematic (xschem leaf cells with estimated wire loads). The first
 run is the design as it stood when the crossed corners were first run, from
 `signoff sim signoff/crossed.toml BENCH --corner CORNER` on each bench. The final figures are
-from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-20 (19:15, commit
-b486057), which ended in SIGNOFF PASS; the CI run of 2026-12-21 (01:09, commit b51c9fa) read the
-same figures and passed too. Between the two, the three mends below went in, the
+from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-21 (18:28, commit
+ac920cc), which ended in SIGNOFF PASS. The CI runs of commits b486057 (2026-12-20, 19:15) and
+b51c9fa (2026-12-21, 01:09) read the same figures except the noise, which the 25 fF output wire
+estimates of commit ac920cc lowered from 262 and 237 uV at fast_hot_low and tt_bcs. Between the
+first run and the final one, the three mends below went in, the
 phase and ZERO line estimates grew from 700 um to the drawn bank's 1550 um, and the crossbar
 switches narrowed from 0.5 um to 0.3 um.
 
@@ -61,8 +63,9 @@ switches narrowed from 0.5 um to 0.3 um.
 | reopen (mV) | <= 100 | worst, slow_cold_high | 45 | 17 |
 | droop (% of full scale) | <= 0.1 | fast_hot_low | **0.647** | 0.038 |
 | line_settling (ns) | <= 1 | slow_cold_high, fast_hot_low, tt_wcs, tt_bcs | **1.053, 1.000, 1.112, 1.112** | 0.624, 0.595, 0.657, 0.657 |
-| noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 262 |
-| noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 262, 237 |
+| noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 256 |
+| noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 256, 232 |
+| early_bank (% of full scale) | <= 0.05 | slow_cold_high, fast_hot_low, tt_wcs, tt_bcs | | 0.034, 0.030, 0.030, 0.036 |
 | comparator_offset (mV) | -1 to 1 | worst | -0.0012 | -0.0025 |
 
 The bank_switch bench came with commit b51c9fa, after the crossed corners had first been run. It
@@ -76,17 +79,17 @@ transistors and hot. The noise bench here uses the bank's schematic, because thi
 lists the sample cell and not the drawn bank.
 
 The same block benches run at the specification's corners in `signoff/correlator.toml`
-(strobe_margin, droop and line_settling next to track and noise), and the README gives their
-figures from the same CI run. Before the mends the droop at fast_hot was 0.689%.
+(strobe_margin, droop, line_settling and early_bank next to track and noise), and the README
+gives their figures from the same CI run. Before the mends the droop at fast_hot was 0.689%.
 
 ## Decisions
 
 The `decision` bench (the follower, the StrongARM and their loads at reltol 1e-4 with ngspice's
 default chgtol, nine decisions at +/-2 and +/-50 mV after a symbol of idle, each level from both
-previous latch states) is part of `signoff/crossed.toml`. `signoff sim signoff/crossed.toml
-decision` (2026-12-21, 09:16, schematic) made no wrong decision at any crossed corner, with the
-regeneration taking 1.164 ns at slow_cold_high, 1.562 ns at fast_hot_low, 1.380 ns at tt_wcs and
-1.377 ns at tt_bcs from the clock's half swing to Q's.
+previous latch states) is part of `signoff/crossed.toml`. In the CI run of commit ac920cc it made no wrong decision at any crossed
+corner, with the regeneration taking 1.310 ns at slow_cold_high, 1.776 ns at fast_hot_low,
+1.610 ns at tt_wcs and 1.608 ns at tt_bcs from the clock's half swing to Q's (schematic, with
+the 40 fF CMP_Q wire estimate; 1.164 to 1.562 ns without it, `signoff sim`, 2026-12-21, 09:16).
 
 The whole-circuit function bench (both banks extracted, four users at +/-50 mV) runs at the two
 temperature-crossed corners through `make crossed_function`, outside CI, at the function deck's
@@ -140,7 +143,8 @@ gone. S and SE glitched to 45 mV, far below any switch's threshold, and the held
 move. With the drawn bank's 1550 um the phase lines are slower and the margin is +22 ps, which
 is thin. An rppd of 31 um instead of 27 um (scratch copy, 700 um lines) gave +0.101 ns but a
 track error of 0.0385% at slow_cold with the 20 fF pair, so it was not taken. The 1.5 ns is the
-sequencer's budget at the flow's slow corner, where the routed sequencer meets it with 0.024 ns
-to spare, and at 1.32 V its own delay is shorter.
+sequencer's budget at the flow's slow corner, where the routed sequencer meets it with 0.244 ns
+to spare (CI run of ac920cc, 0.024 ns before the flow's clock-gate move), and at 1.32 V its own
+delay is shorter.
 
 The comparator and the track rows held at every crossed corner with no change.

@@ -57,10 +57,9 @@ each symbol boundary, so a row changed in the middle of a symbol decodes from th
 
 ## Figures
 
-Every figure comes from `bash .ci/run` in a clean clone, started on 2026-12-21 at 10:31
-(commit 451e416), unless the text names another run. Its sign-off ended in SIGNOFF PASS for
-`signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml`, and the clean-clone
-run of commit 40cde9f (11:42) read every figure the same. "Extracted bank"
+Every figure comes from `bash .ci/run` in a clean clone, started on 2026-12-21 at 18:28
+(commit ac920cc), unless the text names another run. Its sign-off ended in SIGNOFF PASS for
+`signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml`. "Extracted bank"
 means both banks from the drawn bank's C-only extraction with every other block its xschem
 schematic and estimated wire loads. The README gives each corner's value.
 
@@ -69,19 +68,25 @@ schematic and estimated wire loads. The README gives each corner's value.
 | correct decisions, four users at +/-50 mV | 2 of 2 at every corner | 2 of 2 | none needed | extracted bank, function bench |
 | correlation gain G | >= 0.75 | 0.875 (fast_hot) | 0.125 | extracted bank, transfer bench |
 | gain spread against tt (0.885) | within +/-6% | -1.1% (fast_hot) | 4.9 points | extracted bank, transfer bench |
-| linearity | <= 1% of full scale | 0.193% (slow_cold) | 0.81 points | extracted bank, transfer bench |
-| orthogonal residual, untrimmed, 8 seeds | <= 1% of matched | 0.214% (seed 7) | 0.79 points | extracted bank with mismatch, orthogonal bench |
-| supply error, 50 mVpp 10 MHz ripple on VDRV | <= 0.5 mV | 0.116 mV (fast_hot) | 0.38 mV | extracted bank, supply bench, one ripple phase |
-| input-referred noise of one correlation | <= 400 uV rms | 270 uV rms (fast_hot) | 130 uV | estimate on the extracted bank, noise bench |
+| linearity | <= 1% of full scale | 0.248% (slow_cold) | 0.75 points | extracted bank, transfer bench |
+| orthogonal residual, untrimmed, 8 seeds | <= 1% of matched | 0.207% (seed 7) | 0.79 points | extracted bank with mismatch, orthogonal bench |
+| supply error, 50 mVpp 10 MHz ripple on VDRV | <= 0.5 mV | 0.115 mV (fast_hot) | 0.39 mV | extracted bank, supply bench, one ripple phase |
+| input-referred noise of one correlation | <= 400 uV rms | 264 uV rms (fast_hot) | 136 uV | estimate on the extracted bank, noise bench |
 | comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.62 mV | 3.4 mV | schematic with mismatch, comparator bench |
-| power at 128 Mchip/s, sequencer included | <= 1.5 mW at tt | 1.280 mW | 0.22 mW | extracted bank (0.321 mW) and routed sequencer (0.959 mW), power bench |
-| model against transistors on gain | <= 2% | 0.25% (slow_cold) | 1.75 points | model and extracted bank, model bench |
+| power at 128 Mchip/s, sequencer included | <= 1.5 mW at tt | 1.275 mW | 0.23 mW | extracted bank and routed sequencer, power bench |
+| model against transistors on gain | <= 2% | 0.37% (slow_cold) | 1.63 points | model and extracted bank, model bench |
 | logic bench | 0 failures, >= 16 symbols | 0 failures, 24 symbols | | RTL and model in Icarus, logic bench |
-| sequencer setup slack, slow and fast corners, 5% derate | >= 0 | 0.024 ns (slow) | 0.024 ns | routed netlist, flow bench |
-| sequencer hold slack | >= 0 | 0.064 ns (fast) | 0.064 ns | routed netlist, flow bench |
+| sequencer setup slack, slow and fast corners, 5% derate | >= 0 | 0.244 ns (slow) | 0.244 ns | routed netlist, flow bench |
+| sequencer hold slack | >= 0 | 0.134 ns (fast) | 0.134 ns | routed netlist, flow bench |
 | routing violations | 0 | 0 | | routed netlist, flow bench |
 | extracted gain (stretch) | >= 0.9 | 0.875, not met | -0.025 | extracted bank, transfer bench |
-| dynamic range (stretch) | >= 55 dB | 47.6 dB (fast_hot), not met | -7.4 dB | model, model bench |
+| dynamic range (stretch), median of 8 dies | >= 55 dB | 47.5 dB (fast_hot), not met | -7.5 dB | model, model bench |
+
+Since the CI run of commit 451e416, the estimated loads on the lines between blocks (25 fF on
+OUTP and OUTN, 40 fF on CMP_Q, 150 fF on every sequencer output) moved the linearity at
+slow_cold from 0.193% to 0.248%, the noise from 242, 219 and 270 uV to 237, 215 and 264 uV and
+the power from 1.280 to 1.275 mW. Reading the model bench's comparison run at chip 6 with its
+new settings, and the model's new terms, moved the gain error at slow_cold from 0.25% to 0.37%.
 
 The decision figures hold at the two temperature-crossed corners too: the function bench
 decided 2 of 2 at ss, 1.32 V, -40 C and at ff, 1.14 V, 85 C (`make crossed_function`,
@@ -90,7 +95,7 @@ decided 2 of 2 at ss, 1.32 V, -40 C and at ff, 1.14 V, 85 C (`make crossed_funct
 ![Held correlation output, HOLD, BIT_VALID and BIT of the function bench at tt](function_tt.png)
 
 The function bench at tt above feeds four users at +/-50 mV per chip on rows 5, 19, 42 and 60
-and decodes row 5, whose data is +1 then -1. The held output steps to +44.1 mV at chip 3 of
+and decodes row 5, whose data is +1 then -1. The held output steps to +44.2 mV at chip 3 of
 symbol 1 and to -44.3 mV in symbol 2, and BIT follows one decision a symbol (extracted bank,
 CI run).
 
@@ -104,8 +109,8 @@ The comparator decides once a symbol after about 470 ns of idle. The `decision` 
 follower and the StrongARM with their loads an input step a symbol before a single clock pulse
 of four chips, at +2, -2, +50 and -50 mV, each from both previous latch states, at reltol 1e-4
 with ngspice's default charge tolerance. In the CI run it made no wrong decision at tt,
-slow_cold and fast_hot, and none at the four crossed corners, and Q reached half swing 1.16 to
-1.61 ns after the clock's half swing (schematic). The whole-circuit function bench runs at the
+slow_cold and fast_hot, and none at the four crossed corners, and Q reached half swing 1.31 to
+1.79 ns after the clock's half swing (schematic, with the 40 fF CMP_Q wire estimate). The whole-circuit function bench runs at the
 loosest solver settings whose decisions and regeneration time agreed with this bench's
 reference at all seven corners (`doc/failures.md`, "Simulation cost").
 
@@ -178,9 +183,10 @@ buffers, the sequencer's outputs and the follower with its loads, row 5 matched 
 read once the shared output has settled) and compares the model's gain on the same pattern with
 it.
 
-The table gives the model bench runs of 2026-12-21 outside CI (`signoff sim
-signoff/correlator.toml model --corner CORNER`, tt and slow_cold at 17:56, fast_hot at 18:04),
-which wrote the parameters in `model/params/`:
+The table gives the model bench of the CI run of commit ac920cc. Its block runs read the same
+parameters as the runs of 2026-12-21 outside CI (`signoff sim signoff/correlator.toml model
+--corner CORNER`, tt and slow_cold at 17:56, fast_hot at 18:04) that wrote `model/params/`; the
+comparison run's settings changed after those runs.
 
 | Model parameter (`model` bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -197,21 +203,21 @@ which wrote the parameters in `model/params/`:
 | sigma of the follower's offset at the output (mV) | 0.228 | 0.218 | 0.237 |
 | sigma of the comparator's trip point at the output (mV) | 1.60 | 1.68 | 1.58 |
 | model's gain on the comparison pattern | 0.8874 | 0.8954 | 0.8774 |
-| transistors' gain, comparison run | 0.8859 | 0.8910 | 0.8776 |
-| gain error (%), specification <= 2 | 0.17 | 0.50 | 0.02 |
+| transistors' gain, comparison run | 0.8853 | 0.8922 | 0.8757 |
+| gain error (%), specification <= 2 | 0.24 | 0.37 | 0.19 |
 
 The block runs and the comparison run come from the extracted bank, the cell, follower and
 comparator runs from schematics, and the model from these parameters. The planted fault
 `model_sign_swap` swaps the crossbar words of slices 0 to 7 of bank A in the drivers, which the
 block runs never see, and takes the comparison run's gain to about three quarters. In the CI
-run's faults check the row read 33.64%, 33.67% and 33.57% at tt, slow_cold and fast_hot with the
-fault planted, against 0.18 to 0.25% without it.
+run's faults check the row read 33.6 to 33.8% at the three corners with the fault planted,
+against 0.19 to 0.37% without it.
 
 The transfer bench's smaller outputs fall short of the line through its +/-200 mV points. In the
-CI run the -100 and +50 mV symbols lost 0.47 and 0.17 mV at slow_cold, 0.07 and 0.12 mV at tt,
+CI run of commit 451e416 the -100 and +50 mV symbols lost 0.47 and 0.17 mV at slow_cold, 0.07 and 0.12 mV at tt,
 and -0.09 and 0.08 mV at fast_hot. The model's block runs do not show that loss: they read the
 smaller amplitudes slightly above the line, so L comes out small and negative. A transfer run at
-slow_cold at reltol 1e-4 with the default chgtol (plain ngspice on the CI run's deck,
+slow_cold at reltol 1e-4 with the default chgtol (plain ngspice on that CI run's deck,
 2026-12-21, 10:22 to 12:46, outside CI) read 178.57, -89.01, 44.37 and -178.44 mV, a loss of
 0.18 and 0.32 mV, so the loss is no artefact of the solver settings. It comes with the real
 drivers and sequencer, which the block runs replace by ideal 100 ps edges. The model does not
@@ -225,7 +231,7 @@ static offset included and the noise left out. Over eight model seeds:
 
 | Orthogonal residual (% of matched) | Median | Worst | Source |
 |---|---|---|---|
-| transistors, 8 mismatch seeds | 0.11 | 0.214 | extracted bank with mismatch, orthogonal bench, CI run of 451e416 |
+| transistors, 8 mismatch seeds | 0.104 | 0.207 | extracted bank with mismatch, orthogonal bench, CI run of ac920cc (0.11 and 0.214 in that of 451e416) |
 | transistors without mismatch | 0.012 | | extracted bank, the whole-circuit orthogonal bench of commit 02c1330 with `--samples 0` at tt, 2026-12-21 17:05 |
 | model, 8 seeds, tt | 0.055 | 0.196 | model, model bench run at tt above |
 | model, 8 seeds, slow_cold | 0.056 | 0.179 | model, model bench run at slow_cold above |
@@ -311,21 +317,27 @@ alone after routing with its own strobe budget:
 
 | Corner (Liberty) | STROBE_N budget after CLK | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|
-| slow (1.08 V, 125 C) | 1.5 ns | 0.024 | 0.169 |
-| fast (1.32 V, -40 C) | 1.1 ns | 0.454 | 0.064 |
+| slow (1.08 V, 125 C) | 1.5 ns | 0.244 | 0.317 |
+| fast (1.32 V, -40 C) | 1.1 ns | 0.543 | 0.134 |
 
-BANK leaves a flip-flop on CLK's falling edge of chip 63 and has the same budgets from that
-edge. The other outputs switch only at chips 0 to 3, 8, 12, 16 and 61 to 63 and have a chip less
+The figures are the CI run's flow bench, which read the reports of that run's own `make flow`.
+The flow moves the high ring's clock gate and its enable latch onto the clock port and repairs to
+0.2 ns of setup and 0.15 ns of hold margin. BANK leaves a flip-flop on CLK's falling edge of
+chip 63 and has the same budgets from that edge. An early BANK was benched on cell 63 with
+BANK on that edge and 0.1 ns after it: the chip that cell 63 holds moved by at most 0.034% of
+full scale (`bank_early` row). The other outputs switch only at chips 0 to 3, 8, 12, 16 and 61 to 63 and have a chip less
 2 ns. The detailed router left no violation. The block is 23,230 um^2 at 64% utilisation. Its
 power with the power bench's activity, simulated on the routed netlist in Icarus and read by
-OpenSTA with the flow's SPEF, is 0.959 mW at tt, 0.298 mW of it in the clock tree.
+OpenSTA with the flow's SPEF, was 0.959 mW at tt in the CI run of 451e416, 0.298 mW of it in
+the clock tree, and 0.954 mW with the moved clock gate (`signshare.sequencer_power` with the
+power bench's settings, outside CI).
 
 The `logic` bench runs the sequencer around the model in Icarus: four users on rows 5, 22, 42
 and 63 over 24 symbols, reset released at four phases of CLK (50 ps before and after a rising
 edge among them) and three times again in the middle of a symbol, and ROW changed in the middle
 of a symbol twice. It compares every output with its own LFSR, Walsh and phase reference and
 counts any unknown output after reset. The CI run counted no failure. The planted LFSR-tap
-fault counted 78.
+fault counted 76.
 
 ## Drawn bank
 
@@ -367,6 +379,7 @@ These rows are the project's, in `signoff/correlator.toml`, from the same CI run
 | held-sample loss, cell 0 less cell 63 | <= 0.1% of full scale | 0.040% (fast_hot) | droop |
 | ZERO line to 90% | <= 1 ns | 0.80 ns (slow_cold) | line |
 | old bank's cell 0 gates at the bank switch, BANK 1 ns late | <= 100 mV | 0.37 mV (fast_hot) | bank_switch |
+| cell 63's held chip, BANK on the falling edge of chip 63 or 0.1 ns after it | <= 0.05% of full scale | 0.034% (slow_cold) | bank_early |
 
 Each block's shortest bench, the decision bench among them, also ran at the crossed corners (ss
 at 1.32 V and -40 C, ff at 1.14 V and 85 C, tt with wcs and with bcs passives) through

@@ -62,12 +62,16 @@ behind two clock gates (18 delay buffers, about 1.17 ns of clock delay at the ki
 Liberty), which ate the 1.5 ns strobe budget. With latency balancing off (`-no_insertion_delay`
 in CTS_ARGS) the slack was -0.116 ns. `flow/post_cts.tcl` now removes the tree's two buffers
 behind the high ring's clock gate, sizes that gate up to and2_2 to drive its eight flip-flops
-directly and repairs timing after that, and the slack is +0.024 ns. A setup margin of 0.15 ns in
-the flow (+0.015 ns) and a buf_16 root buffer (no change) gained nothing. The limiting path is
-the high ring's flip-flop into a strobe NAND and its buffer into the 0.15 pF output.
+directly and repairs timing after that, and the slack was +0.024 ns (CI run of 451e416). A
+setup margin of 0.15 ns in the flow (+0.015 ns) and a buf_16 root buffer (no change) gained
+nothing. The limiting path was the high ring's flip-flop into a strobe NAND and its buffer into
+the 0.15 pF output. `flow/post_cts.tcl` then moved that clock gate and its enable latch onto the
+clock port, which takes about 0.33 ns of clock delay off the strobe path, and the flow repairs
+to 0.2 ns of setup and 0.15 ns of hold margin: setup 0.244 ns at the slow corner and hold
+0.134 ns at the fast corner in the CI run of ac920cc. The two changes were not run apart.
 
 **Routed sequencer at 0.959 mW.** The power bench now takes the sequencer's power from the
-routed netlist with its SPEF, and at tt it reads 0.959 mW against 0.628 mW from the synthesised
+routed netlist with its SPEF, and at tt it read 0.959 mW (CI run of 451e416) against 0.628 mW from the synthesised
 netlist, most of the difference being the clock tree (0.298 mW) and wire capacitance. The total
 of 1.28 mW meets the specification's 1.5 mW but not the design's own aim of 1.2 mW for the
 routed sequencer. Nothing was changed for it yet. The clock gates already hold all but 27
@@ -100,8 +104,8 @@ fast_hot. A 2 um zero switch and a slow S fall brought it to 0.66 mV (0.33%) in 
 for 67 chips as cells 63 and 0 are, read a position-dependent loss of 0.689% of full scale at
 fast_hot and 0.647% at ff, 1.14 V, 85 C, against the 0.1% that review finding C6 allows. T and
 B float together after S opens and sank 0.1 to 0.15 V into the range where the switches leak.
-A 20 fF MIM capacitor from each T to VSS now steadies T, and the loss is 0.045% at fast_hot
-(`signoff sim signoff/correlator.toml droop --corner fast_hot`). The tracking cell sees 120 fF
+A 20 fF MIM capacitor from each T to VSS now steadies T, and the loss was 0.045% at fast_hot
+(`signoff sim signoff/correlator.toml droop --corner fast_hot`, 0.040% in the CI run of ac920cc). The tracking cell sees 120 fF
 instead of 100 fF, so the settling error at slow_cold doubled to about 0.024%, half its row.
 A 10 fF pair read 0.102% and was not taken.
 
@@ -179,7 +183,7 @@ current design reads the repeat sample 0.18 mV closer to the input than the refe
 sign-off tool failed the row as a figure that seems to lack its unit prefix. The figure is right:
 the schematic is symmetric, so the ripple moves both held outputs together (about 5 mV) and the
 difference stays near 0.1 uV. The bench now lists error_mv as printed in mV. On the extracted
-bank it reads 0.08 to 0.12 mV.
+bank it reads 0.078 to 0.115 mV (CI run of ac920cc).
 
 **Noise bench operating point.** The held bus has no DC path, so leakage set its operating point
 (0.68 V through 1 Tohm). A 1 Mohm noiseless bench resistor from each follower input to VCM holds
@@ -257,7 +261,7 @@ now passes. fast_hot still misses by 0.011, which the three attempts leave open.
 small Metal1 patch. With the 150 fF estimate r rose to 0.8881 at tt, 0.8971 at slow_cold and
 0.8766 at fast_hot (bank.wiring_fF 4108). The bench then replaced that estimate with the bus's
 load in the whole circuit: the follower itself with its 200 fF ADC loads, the 25 fF FOL wire
-estimate and the other bank at rest with SEL off. r is now 0.9012 at tt, 0.9306 at slow_cold and
+estimate and the other bank at rest with SEL off. r was then 0.9012 at tt, 0.9306 at slow_cold and
 0.8846 at fast_hot, and the row passes at every corner. With the old 0.5 um switches the same
 load gave 0.8937, 0.9209 and 0.8769 (ngspice on the CI run's extracted netlist, outside CI), so
 the estimate had been high, and neither change alone would have met the row at fast_hot.
@@ -465,6 +469,40 @@ began, yet each kept a whole core beside the eight sign-off runs, because the ke
 CPU between session groups before it looks at a process's nice value. Writing 19 into each
 run's `/proc/PID/autogroup` gave the sign-off runs their cores back six minutes into sign-off.
 
+**CI time on a fast host, before the slow host was seen.** The clean-clone run of commit 40cde9f (started
+2026-12-21 at 11:42, nothing else on the machine but one ngspice run outside CI at the lowest
+priority) took 53.1 minutes on 8 cores, with every figure the same as in the run of commit 451e416: 2.2 for
+the build (the sequencer's flow takes 130 s of it on two cores), 38.6 for the correlator's
+sign-off runs, and 12.3 for its three planted faults, which signoff runs after every row. The
+end is set by the model bench, which starts after the supply and power runs in the order of the
+specification's rows, and then by the model fault, which reruns the model bench at all three
+corners. `signoff/bank.toml`, `signoff/crossed.toml` and the tests run beside the correlator's
+last runs. The run of commit 451e416 took 61.4 minutes, because two ngspice runs started outside CI
+shared the machine for the first six minutes of its sign-off.
+
+CPU time of one single-thread ngspice run (the total analysis time of ngspice's `rusage all` in
+each run's log, or the model bench's own figures), in the run of commit 40cde9f:
+
+| Bench | Runs in CI | One run (CPU-min) | Newton iterations (accepted points) at tt | CPU in CI (min) |
+|---|---|---|---|---|
+| function | 3 corners | 22.0 tt, 23.0 slow_cold, 20.0 fast_hot | 77,018 (15,995) | 64.9 |
+| transfer | 3 corners | 16.9 tt, 17.8 slow_cold, 16.7 fast_hot | 63,100 (12,345) | 51.4 |
+| orthogonal | 8 seeds at tt | 8.8 to 11.9 | 34,589 (6,617) at seed 2 | 84.2 |
+| supply | 3 corners | 14.7 tt, 14.2 slow_cold, 15.0 fast_hot | 42,020 (7,577) | 43.9 |
+| power | tt | 11.2, plus the routed sequencer in Icarus and OpenSTA | 32,093 (6,212) | 11.2 |
+| model | 3 corners, and 3 more for its fault | 8.2 tt, 8.8 slow_cold, 7.9 fast_hot (the comparison run 6.2 to 6.8 of it) | | 24.9, and about as much in the fault |
+| decision | 3 corners, and 4 crossed | 0.25 to 0.29 | 106,077 (51,286) | 0.8 |
+| logic, flow bench | once each | under 0.1 | | |
+| noise, comparator (30 seeds), track, strobe, bank_switch, droop, line | once each | not printed (the block decks do not call rusage) | | |
+
+`signoff/bank.toml` took 117 s for DRC, 6 s for LVS and 190 s for its bench at three corners, and
+`signoff/crossed.toml` 123 s for its benches. The function bench costs 2.4 times the Newton
+iterations of its old settings, because the comparator's decision needs ngspice's default charge
+tolerance, so it misses the design's own aim of 20
+CPU-minutes a run (22.0 at tt). The other aims of the simulation budget are met: 40 for transfer,
+20 for orthogonal, 25 for supply, 20 for power, 10 a corner for the model, 15 wall minutes for the
+flow and 30 for the faults, and 90 minutes for the whole run.
+
 **The model bench's comparison run with the sequencer's outputs as sources.** The comparison run
 (bank A with its drivers and the follower, the sequencer under d_cosim, reltol 1e-3 with the
 default chgtol) took 39,318 Newton iterations and 658 CPU seconds at tt in a `signoff sim` of the
@@ -498,6 +536,30 @@ chgtol 1e-12 read slow_cold 0.18% low, just past a tenth of the margin. The run 
 iterations of the d_cosim run. That is not the third that was aimed at: the run samples all 64
 chips with about 47 time points a chip, and the looser settings that would cut more moved the
 output too far.
+
+**CI time against the slow host, commit ac920cc.** The clean-clone `.ci/run` of commit ac920cc
+(2026-12-21, 18:28, empty HOME, nothing else on the machine) took 82.2 minutes: 4.5 for the
+build (the sequencer's flow 267 s of it), 62.3 for the correlator's rows and 15.4 for its faults.
+Its decision bench at tt took 26.4 CPU-seconds, a host factor of 1.504 against the slow host's
+39.7, so the run scales to 123.7 minutes there, against 100 allowed. The rows' order was
+unchanged, and the model bench's comparison run is about half as costly as before (269 to 286
+CPU-seconds a corner in this run). The rest stands as follows:
+
+- The whole-circuit runs hold 426 of the 508 CPU-minutes (orthogonal 135, function 118, transfer
+  98, supply 59, power 15). Spread over eight cores they alone take 53 minutes here, 80 on the
+  slow host.
+- The faults' tail is set by the model fault. Each fault reruns its rows on two cores
+  (`-j 2` in its command line), so the model fault's third corner ran after the other two: tt
+  and slow_cold ended 7.4 minutes into the faults, fast_hot 15.3 minutes in.
+- The orthogonal bench at bank level, the second lever that was planned, costs as much as the
+  whole circuit and loses the follower's offset that sets the residual ("Noise floor and
+  orthogonal residual"), so it was not taken.
+- The decision bench's CPU at tt on this host read 30.9 s (16:59, machine idle), 20.3 s (18:05)
+  and 26.4 s (in CI), so one reading of the host factor moves by about 20%.
+
+What is left to try, each to be proven against reltol 1e-4 runs: trtol 7 for the benches that
+read held outputs (the traced comparison run took 17% fewer iterations with it), and a run order
+or fault split that gives the model fault's three corners a core each.
 
 ## Noise floor and orthogonal residual
 
