@@ -161,8 +161,8 @@ and their fixes follow.
      - medium (supply)
      - The row counts on the extracted bank. ``make supply_sweep`` runs eight ripple phases
        at tt and names the worst.
-     - ``supply`` bench on the extracted bank (0.084 to 0.123 mV); ``make supply_sweep`` at
-       tt read 0.0995 to 0.0999 mV over eight phases, worst at 90 degrees (datasheet).
+     - ``supply`` bench on the extracted bank (0.078 to 0.115 mV in the CI run of ac920cc);
+       ``make supply_sweep`` at every corner (C17).
    * - C5
      - The sequencer's power comes from its synthesised netlist without clock tree or wires.
      - low (power margin)
@@ -340,8 +340,8 @@ run on a slower host of the same machine kind. These findings follow.
      - The eight-phase ripple sweep ran only at tt, on an older commit.
      - medium (supply)
      - ``make supply_sweep`` at every corner, recorded with its commit and worst phase.
-     - not run yet at slow_cold and fast_hot; the tt sweep of commit b06b60c is in the
-       datasheet.
+     - ``make supply_sweep`` at tt, slow_cold and fast_hot on the circuit of commit ac920cc
+       (datasheet): worst 0.0968, 0.0799 and 0.1156 mV.
    * - C18
      - Setup slack of 0.024 ns at the flow's slow corner, r of 0.880 at fast_hot against the
        bank's own 0.88, and a strobe margin of 0.022 ns at ss, 1.32 V, -40 C.

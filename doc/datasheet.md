@@ -116,30 +116,32 @@ reference at all seven corners (`doc/failures.md`, "Simulation cost").
 
 ### Supply rejection
 
-The CI run's supply figure is taken with one ripple edge on bank A's share edge. The supply
-bench was also run at eight ripple phases at tt on the extracted bank (`make supply_sweep`'s
-command with three runs at a time, 2026-12-21, 09:52 to 10:30, with the supply deck of
-commit 95e045a, which differs from the CI run's in a comment only), with the phase counted from the share edge:
+The CI run's supply figure is taken with one ripple edge on bank A's share edge. `make
+supply_sweep` runs the supply bench at eight ripple phases, counted from the share edge, at
+every corner. Its run of 2026-12-21 (19:51 to 20:56, commit fbc8316, whose circuits and benches
+are those of commit ac920cc, extracted bank) read:
 
-| Corner | ripple_shift (s) | Phase (deg) | Figure (mV) |
+| Phase (deg) | tt (mV) | slow_cold (mV) | fast_hot (mV) |
 |---|---|---|---|
-| tt | 0 | 0.0 | 0.0972 |
-| tt | 1.25e-08 | 45.0 | 0.0971 |
-| tt | 2.5e-08 | 90.0 | 0.097 |
-| tt | 3.75e-08 | 135.0 | 0.0971 |
-| tt | 5e-08 | 180.0 | 0.0972 |
-| tt | 6.25e-08 | 225.0 | 0.097 |
-| tt | 7.5e-08 | 270.0 | 0.0973 |
-| tt | 8.75e-08 | 315.0 | 0.0973 |
+| 0 | 0.0965 | 0.0778 | 0.1150 |
+| 45 | 0.0963 | 0.0779 | 0.1152 |
+| 90 | 0.0963 | 0.0782 | 0.1147 |
+| 135 | 0.0967 | 0.0799 | 0.1152 |
+| 180 | 0.0967 | 0.0797 | 0.1155 |
+| 225 | 0.0967 | 0.0798 | 0.1156 |
+| 270 | 0.0968 | 0.0795 | 0.1154 |
+| 315 | 0.0965 | 0.0777 | 0.1152 |
+| worst | 0.0968 at 270 | 0.0799 at 135 | 0.1156 at 225 |
 
-Worst: 0.0973 mV at tt, ripple_shift = 7.5e-08 s.
+The phase of 0 degrees is the CI run's, and it reads the same figures there. An earlier sweep
+at tt alone (commit 95e045a's supply deck, 2026-12-21, 09:52 to 10:30) read 0.0970 to 0.0973 mV.
 
 The error hardly moves with the phase, which suggests that most of it is the extracted bank's
 own offset with zero input rather than the ripple. The model's k_supply, from a VDRV step on a
 holding bank, is below 0.1 uV per mV, so the ripple on a holding bank adds almost nothing. The
 model does not carry the ripple's effect while a bank samples.
 
-![Supply error against ripple phase at tt](supply_phase.png)
+![Supply error against ripple phase at tt, from the sweep above](supply_phase.png)
 
 ## Real-number model
 
