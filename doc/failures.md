@@ -620,7 +620,9 @@ read -0.356 and -0.102 mV on bank A and -0.403 and -0.208 mV on bank B (seeds 1 
 918 CPU seconds), so the residual is an offset of the read path and not a leak of the matched
 symbol. A DC sweep of the follower pair alone with the kit's mismatch (seeds 1 to 6) read
 offsets of -0.288, -0.006, +0.529, +0.109, -0.235 and -0.043 mV at the output, the scale of that
-offset. Why the one-bank netlist showed almost none of it was not found. The bank-level bench
+offset. Why the one-bank netlist showed almost none of it was not found: its followers do carry
+their draws (ngspice's expanded listing of that netlist at seed 1 gives the two follower devices
+a delvto of -0.242 and -0.030 mV). The bank-level bench
 was not kept: it costs more than the whole circuit (a third symbol is needed), and the
 orthogonal bench stays the whole circuit under d_cosim.
 
