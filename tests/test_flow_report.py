@@ -101,31 +101,22 @@ def test_checks_of_a_clean_report():
     assert worst["max slew"] == ("output490/X", 2.507, 0.426, 2.081)
 
 
-def test_unconstrained_endpoints_fail():
+@pytest.mark.parametrize("case, messages", [
+    ("flow_checks_unconstrained.rpt", ["2 unconstrained endpoints (zero_a, zero_b)",
+                                       "2 output ports missing set_output_delay (zero_a, zero_b)",
+                                       "1 input port missing set_input_delay (cmp_q)"]),
+    ("flow_checks_loop.rpt", ["1 unclocked register/latch pin (unclocked/CLK)",
+                              "1 combinational loop in the design",
+                              "2 unconstrained endpoints (q, unclocked/D)"]),
+    ("flow_checks_violators.rpt", ["max slew at zero_b, 1.017 against a limit of 0.5",
+                                   "max fanout at _223_/X, 8 against a limit of 6",
+                                   "max capacitance at place602/X, 0.163 against a limit of 0.1"]),
+])
+def test_each_check_finding_fails(case, messages):
     with pytest.raises(flow_report.FlowError) as error:
-        flow_report.read_checks(lines_of("flow_checks_unconstrained.rpt"), "case")
-    message = str(error.value)
-    assert "2 unconstrained endpoints (zero_a, zero_b)" in message
-    assert "2 output ports missing set_output_delay (zero_a, zero_b)" in message
-    assert "1 input port missing set_input_delay (cmp_q)" in message
-
-
-def test_unclocked_register_and_loop_fail():
-    with pytest.raises(flow_report.FlowError) as error:
-        flow_report.read_checks(lines_of("flow_checks_loop.rpt"), "case")
-    message = str(error.value)
-    assert "1 unclocked register/latch pin (unclocked/CLK)" in message
-    assert "1 combinational loop in the design" in message
-    assert "2 unconstrained endpoints (q, unclocked/D)" in message
-
-
-def test_violators_fail():
-    with pytest.raises(flow_report.FlowError) as error:
-        flow_report.read_checks(lines_of("flow_checks_violators.rpt"), "case")
-    message = str(error.value)
-    assert "max slew at zero_b, 1.017 against a limit of 0.5" in message
-    assert "max fanout at _223_/X, 8 against a limit of 6" in message
-    assert "max capacitance at place602/X, 0.163 against a limit of 0.1" in message
+        flow_report.read_checks(lines_of(case), "case")
+    for message in messages:
+        assert message in str(error.value)
 
 
 @pytest.mark.parametrize("old, new, message", [
