@@ -1,7 +1,7 @@
 * comparator offset: follower, StrongARM and 200 fF loads, slow ramp trip search
 
-* 100 comparisons at 128 MHz / 8 while FOLP - FOLN ramps from -swing to +swing
-.param vcm=0.25 swing=12m period=62.5n count=100
+* 50 comparisons at 128 MHz / 8 while FOLP - FOLN ramps from -swing to +swing
+.param vcm=0.25 swing=12m period=62.5n count=50
 .param ramp_end={count*period}
 
 vdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ save v(clk) v(outp) v(outn) v(q)
 * The stop time (count x period plus 10 ns) must cover the last falling edge,
 * where the decision is read. The 2 ns step only limits the ramp's sampling,
 * since the clock edges bring their own breakpoints.
-tran 2n 6.26u
+tran 2n 3.135u
 
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ vvdrv vdrv 0 {vdrv}
 
 .save i(vvdd) i(vvdrv) v(bit_valid)
 * held-output settings, the function bench's stimulus
-.options reltol=2e-3 chgtol=1e-12 klu xtrtol=4
+.options reltol=5e-3 chgtol=1e-12 klu xtrtol=7
 .tran 0.5n 1.14u 0 2n uic
 
 .control

@@ -9,7 +9,7 @@ vvdrv vdrv 0 pulse({vdrv-0.025} {vdrv+0.025} {ripple_delay+ripple_shift} 100p 10
 
 .save v(outp) v(outn) v(hold)
 * held-output settings
-.options reltol=2e-3 chgtol=1e-12 klu xtrtol=4
+.options reltol=5e-3 chgtol=1e-12 klu xtrtol=7
 .tran 0.5n 1.52u 0 2n uic
 
 .control

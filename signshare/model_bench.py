@@ -8,13 +8,14 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from signshare import model_netlist, model_stimulus, model_sweep, noise, sequencer_trace, stimulus
 
-DECKS = ("follower", "share", "noise", "gain")
+BLOCK_DECKS = ("follower", "share", "noise")
 SETTLED_LIMIT = 1e-3
 SETTLED_FLOOR = 20e-6
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -98,6 +99,20 @@ OUTPUTS = {"follower": "follower.dat", "share": "share.dat", "noise": "noise_ben
            "gain": "gain.dat"}
 
 
+def run_process(argv, folder, log):
+    """Exit code and CPU seconds of one process. Its own rusage is read, because the
+    comparison run goes on beside the other decks and RUSAGE_CHILDREN would mix them."""
+    process = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_deck(folder, name, output=None):
     """Run one deck with ngspice in folder and return its CPU seconds."""
     folder = Path(folder)
@@ -107,15 +122,11 @@ def run_deck(folder, name, output=None):
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise BenchError("ngspice is not installed")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        returncode, cpu = run_process([ngspice, "-b", f"{name}.sp"], folder, log)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {name}.sp (exit {returncode}), see {name}.log")
     found = LOG_ERRORS.search(text)
     if found:
         raise BenchError(f"{name}.log reports '{found.group(0).strip()}'")
@@ -564,12 +575,19 @@ def measure(env, root="."):
     prepare(folder, setup, root)
     prepare_mismatch(folder, setup, root)
     cpu = {}
-    for name in DECKS:
-        cpu[name] = run_deck(folder, name)
-    cpu["offset"] = run_deck(folder, "offset", output="offset.dat")
     header = Path(setup["SIGNOFF_HEADER"]).read_text()
-    cells, cpu["cells"] = run_seeds(folder, "cell", header, CELL_SEEDS, read_cell)
-    comparators, cpu["comparator"] = run_seeds(folder, "comparator", header, COMPARATOR_SEEDS, read_comparator)
+
+    # The comparison run takes longer than all the other decks together, so it runs beside
+    # them and the bench's wall time is about its own.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        comparison = pool.submit(run_deck, folder, "gain")
+        for name in BLOCK_DECKS:
+            cpu[name] = run_deck(folder, name)
+        cpu["offset"] = run_deck(folder, "offset", output="offset.dat")
+        cells, cpu["cells"] = run_seeds(folder, "cell", header, CELL_SEEDS, read_cell)
+        comparators, cpu["comparator"] = run_seeds(folder, "comparator", header, COMPARATOR_SEEDS,
+                                                   read_comparator)
+        cpu["gain"] = comparison.result()
     (folder / "mismatch_seeds.txt").write_text(seeds_text(cells, comparators))
     return analyse(folder, setup, root, cpu, mismatch_terms(cells, comparators))
 

@@ -1,3 +1,6 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -193,6 +196,26 @@ def test_ngspice_run_that_writes_its_output_passes(tmp_path):
         "dc v1 0 1 0.5\nwrdata follower.dat v(a)\n.endc\n.end\n")
     assert mb.run_deck(tmp_path, "follower") >= 0
     assert mb.read_table(tmp_path / "follower.dat", ["v(a)"])["v(a)"][-1] == pytest.approx(1.0)
+
+
+def test_process_cpu_is_its_own_beside_another(tmp_path):
+    burn = [sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
+            "while time.process_time() < end: pass"]
+    idle = [sys.executable, "-c", "import time; time.sleep(0.3)"]
+    with open(tmp_path / "burn.log", "w") as first, open(tmp_path / "idle.log", "w") as second:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            busy = pool.submit(mb.run_process, burn, tmp_path, first)
+            code, quiet = mb.run_process(idle, tmp_path, second)
+            busy_code, busy_cpu = busy.result()
+    assert (code, busy_code) == (0, 0)
+    assert busy_cpu >= 0.5
+    assert quiet < 0.25
+
+
+def test_process_exit_code_is_kept(tmp_path):
+    with open(tmp_path / "exit.log", "w") as log:
+        code, cpu = mb.run_process([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, log)
+    assert code == 3 and cpu >= 0
 
 
 # mismatch runs

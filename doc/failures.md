@@ -561,6 +561,62 @@ What is left to try, each to be proven against reltol 1e-4 runs: trtol 7 for the
 read held outputs (the traced comparison run took 17% fewer iterations with it), and a run order
 or fault split that gives the model fault's three corners a core each.
 
+**A shorter tail and cheaper held-output runs.** The runs below were made outside CI on
+2026-12-21 from 22:17, with plain ngspice on the decks of the CI run of ac920cc (the circuit has
+not changed since) or with `signoff sim`, beside each other on the eight cores. Iterations are
+compared rather than seconds, because the runs shared the machine.
+
+- The model bench now starts its comparison run beside its block and mismatch runs, which
+  together take less CPU than it does, and reads each run's CPU from that process alone.
+  `signoff sim signoff/correlator.toml model --corner tt` (22:17) took 215 s of wall time, of
+  which the comparison run was 196 CPU-seconds, and every figure it prints equals the CI run's
+  (gain error 0.237%, residual 0.0546%, dynamic range 47.9 dB median). Its runs add up to 310
+  CPU-seconds, the wall time the bench took when they ran one after another.
+- The comparator bench trips the comparator 50 times along the same 12 mV ramp instead of 100,
+  a step of 0.24 mV. Over its 30 seeds at tt it read a sigma of 1.593 mV against 1.621 mV with
+  the old deck (`signoff sim`, 22:19 and 22:21, schematic follower and StrongARM), well inside a
+  tenth of the 3.4 mV margin, and no seed moved by more than one step. signoff starts the power
+  run, the last of the rows, only after the 30 comparator runs, which go one after another on
+  the one core that the whole-circuit runs leave free at that point. In the CI run of ac920cc
+  they took 5.5 minutes there.
+- The orthogonal, supply and power benches were run with reltol 5e-3 and xtrtol 7 and compared
+  with reltol 1e-4 runs at the default chgtol (the other options as in the deck), at tt and, for
+  the supply, at fast_hot, where its margin is smallest. Seed 7 is the orthogonal bench's worst.
+
+| Run | Newton iterations | Figure |
+|---|---|---|
+| orthogonal, seed 7 at tt, reference | 176,125 | residual 0.2405% (176.510 and -0.4245 mV) |
+| orthogonal, CI settings (reltol 2e-3, xtrtol 4) | 35,610 | 0.2068% (176.520 and -0.3651 mV) |
+| orthogonal, reltol 5e-3 | 30,807 | 0.1938% |
+| orthogonal, xtrtol 7 | 31,896 | 0.2022% |
+| orthogonal, reltol 5e-3 and xtrtol 7 | 29,195 | 0.1945% (176.742 and -0.3438 mV) |
+| power at tt, reference | 166,853 | analog part 0.3232 mW |
+| power, CI settings (CI run of ac920cc) | 33,762 | 0.3207 mW |
+| power, reltol 5e-3 and xtrtol 7 | 27,486 | 0.3253 mW |
+| supply at tt, reference | 224,564 | error 0.0954 mV |
+| supply at tt, CI settings (CI run of ac920cc) | 44,370 | 0.0965 mV |
+| supply at tt, reltol 5e-3 and xtrtol 7 | 36,444 | 0.0936 mV |
+| supply at fast_hot, reference | 214,669 | 0.1162 mV |
+| supply at fast_hot, CI settings (CI run of ac920cc) | 45,183 | 0.1150 mV |
+| supply at fast_hot, reltol 5e-3 and xtrtol 7 | 33,648 | 0.1109 mV |
+
+The orthogonal output of a few tenths of a millivolt is where the settings show. The CI
+settings already read the residual 0.034 points below the reference, and reltol 5e-3 with
+xtrtol 7 reads it 0.046 points below, inside a tenth of the row's margin (0.076 points against
+the reference's 0.2405%). The power moves by 0.002 mW against a tenth of 0.22 mW, and the supply
+error by at most 0.005 mV against a tenth of 0.38 mV. The three decks now use reltol 5e-3 and
+xtrtol 7, for 18 to 26% fewer iterations. The CI figures of the orthogonal bench
+are therefore about 0.04 points below what the reference settings would read, which the
+datasheet states beside them.
+
+- `.ci/run` runs the sequencer's flow (267 s in the CI run of ac920cc, on two threads) beside
+  the correlator's first runs. Only the flow and power benches read the routed sequencer, and
+  signoff starts them after every whole-circuit run has started, about 40 minutes in.
+- signoff gives each of its three planted faults a third of its cores, so with eight it gave
+  the model fault two, and that fault's third corner ran after the other two. `.ci/run` now
+  gives signoff nine slots on the eight cores, so that each fault gets three. The rows are
+  bound by CPU either way, because every slot holds a single-threaded run.
+
 ## Noise floor and orthogonal residual
 
 The runs in this section were made outside CI on 2026-12-21 to find what sets the model's
