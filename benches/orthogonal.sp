@@ -6,7 +6,7 @@ vvdrv vdrv 0 {vdrv}
 
 .save v(outp) v(outn) v(hold)
 * held-output settings
-.options reltol=5e-3 chgtol=1e-12 klu xtrtol=7
+.options reltol=2e-3 chgtol=1e-12 klu xtrtol=4
 .tran 0.5n 1.22u 0 2n uic
 
 .control

@@ -590,6 +590,9 @@ compared rather than seconds, because the runs shared the machine.
 | orthogonal, reltol 5e-3 | 30,807 | 0.1938% |
 | orthogonal, xtrtol 7 | 31,896 | 0.2022% |
 | orthogonal, reltol 5e-3 and xtrtol 7 | 29,195 | 0.1945% (176.742 and -0.3438 mV) |
+| orthogonal, seed 1, CI settings | 35,343 | 0.1742% |
+| orthogonal, seed 1, reltol 1e-3 | 41,074 | 0.1499% |
+| orthogonal, seed 1, reltol 5e-3 and xtrtol 7 (CI run of 2b382fd) | 28,842 | 0.2978% |
 | power at tt, reference | 166,853 | analog part 0.3232 mW |
 | power, CI settings (CI run of ac920cc) | 33,762 | 0.3207 mW |
 | power, reltol 5e-3 and xtrtol 7 | 27,486 | 0.3253 mW |
@@ -600,14 +603,17 @@ compared rather than seconds, because the runs shared the machine.
 | supply at fast_hot, CI settings (CI run of ac920cc) | 45,183 | 0.1150 mV |
 | supply at fast_hot, reltol 5e-3 and xtrtol 7 | 33,648 | 0.1109 mV |
 
-The orthogonal output of a few tenths of a millivolt is where the settings show. The CI
-settings already read the residual 0.034 points below the reference, and reltol 5e-3 with
-xtrtol 7 reads it 0.046 points below, inside a tenth of the row's margin (0.076 points against
-the reference's 0.2405%). The power moves by 0.002 mW against a tenth of 0.22 mW, and the supply
-error by at most 0.005 mV against a tenth of 0.38 mV. The three decks now use reltol 5e-3 and
-xtrtol 7, for 18 to 26% fewer iterations. The CI figures of the orthogonal bench
-are therefore about 0.04 points below what the reference settings would read, which the
-datasheet states beside them.
+The power moves by 0.002 mW against a tenth of 0.22 mW, and the supply error by at most
+0.005 mV against a tenth of 0.38 mV, so the supply and power decks now use reltol 5e-3 and
+xtrtol 7, for 19 to 26% fewer iterations. The orthogonal output of a few tenths of a millivolt
+is where the settings show. On seed 7 the CI settings read the residual 0.034 points below the
+reference and reltol 5e-3 with xtrtol 7 0.046 points below, inside a tenth of the row's margin
+(0.076 points), so that deck took the looser settings too. The CI run of commit 2b382fd then
+read seed 1 at 0.2978%, its worst seed, where the CI run of ac920cc had read 0.1742%. Rerun
+with plain ngspice on that deck (2026-12-22, 00:20), seed 1 read 0.1742% at the old settings and
+0.1499% at reltol 1e-3, so the looser settings moved it by more than a tenth of the margin, and
+one seed's reference had not been enough for a bench of eight. The orthogonal bench keeps reltol
+2e-3 and xtrtol 4. On seed 7 its figures read about 0.03 points below the reference.
 
 - `.ci/run` runs the sequencer's flow (267 s in the CI run of ac920cc, on two threads) beside
   the correlator's first runs. Only the flow and power benches read the routed sequencer, and
