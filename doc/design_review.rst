@@ -161,7 +161,7 @@ and their fixes follow.
      - medium (supply)
      - The row counts on the extracted bank. ``make supply_sweep`` runs eight ripple phases
        at tt and names the worst.
-     - ``supply`` bench on the extracted bank (0.078 to 0.115 mV in the CI run of ac920cc);
+     - ``supply`` bench on the extracted bank (0.078 to 0.111 mV in the CI run of 3d21206);
        ``make supply_sweep`` at every corner (C17).
    * - C5
      - The sequencer's power comes from its synthesised netlist without clock tree or wires.
@@ -360,11 +360,15 @@ run on a slower host of the same machine kind. These findings follow.
      - A clean-clone CI run took 119 minutes on a host of this machine kind whose ngspice is
        2.3 to 2.5 times slower per iteration, 45 seconds inside the limit.
      - high (landing)
-     - The model bench's comparison run takes the sequencer's outputs from its Icarus trace
-       and reads at chip 6, and each CI run prints its host factor, read from the decision
-       bench's CPU at tt, with the wall time scaled to the slow host.
-     - the README's CI figures from the clean-clone run; ``signshare/ci_time.py`` and
-       ``test_ci_time.py``.
+     - The model bench's comparison run takes the sequencer's outputs from its Icarus trace,
+       reads at chip 6 and runs beside the bench's other runs. The comparator bench trips 50
+       times a seed, the supply and power benches run at reltol 5e-3 and xtrtol 7 after
+       reltol 1e-4 comparisons, the sequencer's flow runs beside the first sign-off runs, and
+       signoff gets nine slots so that the model fault runs its three corners at once. Each CI
+       run prints its host factor, read from the decision bench's CPU at tt, with the wall time
+       scaled to the slow host.
+     - the README's CI figures from the clean-clone run of 3d21206 (50.6 minutes, 93.7 scaled
+       to the slow host); ``signshare/ci_time.py`` and ``test_ci_time.py``.
    * - R17
      - With TRACK high the data path, the tracking followers and drivers pass 1.5 mW before
        any tracking logic.

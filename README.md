@@ -23,8 +23,8 @@ ports and every figure.
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` in a clean clone with an empty HOME,
-started on 2026-12-21 at 18:28 (commit ac920cc), which ended green with SIGNOFF PASS on
-`signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml` and 360 tests passed.
+started on 2026-12-22 at 00:36 (commit 3d21206), which ended green with SIGNOFF PASS on
+`signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml` and 362 tests passed.
 "Extracted bank" means both banks from the drawn bank's C-only extraction with every other block
 its schematic. signoff's own tables call those rows "schematic" because the blocks beside the bank
 stay schematic.
@@ -35,10 +35,10 @@ stay schematic.
 | correlation gain G (V/V) | >= 0.75, +/-6% of tt | 0.885 | 0.891 (+0.7%) | 0.875 (-1.1%) | transfer | extracted bank |
 | deviation from a line (% of full scale) | <= 1 | 0.054 | 0.248 | 0.043 | transfer | extracted bank |
 | orthogonal residual (% of matched), 8 seeds | <= 1 | worst 0.207, median 0.104 | | | orthogonal | extracted bank, mismatch |
-| supply error with VDRV ripple (mV) | <= 0.5 | 0.097 | 0.078 | 0.115 | supply | extracted bank |
+| supply error with VDRV ripple (mV) | <= 0.5 | 0.094 | 0.078 | 0.111 | supply | extracted bank |
 | input-referred noise, estimate (uV rms) | <= 400 | 237 | 215 | 264 | noise | extracted bank |
-| comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.62 | | | comparator | schematic, mismatch |
-| power with the sequencer (mW) | <= 1.5 | 1.275 | | | power | extracted bank, routed sequencer |
+| comparator offset at the output, 30 seeds (mV) | sigma <= 5 | sigma 1.59 | | | comparator | schematic, mismatch |
+| power with the sequencer (mW) | <= 1.5 | 1.279 | | | power | extracted bank, routed sequencer |
 | model against transistors on gain (%) | <= 2 | 0.24 | 0.37 | 0.19 | model | model and extracted bank |
 | logic bench failures, symbols checked | 0, >= 16 | 0, 24 | | | logic | RTL and model |
 | sequencer setup and hold slack (ns), routing violations | >= 0, >= 0, 0 | 0.244, 0.134, 0 | | | flow | routed netlist, slow and fast Liberty |
@@ -65,27 +65,27 @@ bench at all four crossed corners.
 
 ## CI time
 
-The specification aims CI at 30 minutes. The clean-clone run above took 82.2 minutes on 8
-cores, because the 18 whole-circuit runs alone (function, transfer, orthogonal, supply and power)
-hold 426 of its 508 CPU-minutes, in single-threaded runs of 15 to 41 CPU-minutes each on this
-host. Its decision bench at tt took 26.4 CPU-seconds, so this host is 1.50 times as fast as the
-slowest host of the machine kind (39.7 s), and the run scales to 124 minutes there, over the 100
-that the design allows itself for landing on any host (`doc/failures.md`, "Simulation cost").
-`.ci/run` prints that host factor and the scaled time at its end.
+The specification aims CI at 30 minutes. The clean-clone run above took 50.6 minutes on 8
+cores, because the 18 whole-circuit runs (function, transfer, orthogonal, supply and power) hold
+365 of its 380 CPU-minutes, in single-threaded runs of 12 to 36 CPU-minutes each.
+Its decision bench at tt took 21.5 CPU-seconds, so this host was 1.85 times as fast as the
+slowest host of the machine kind (39.7 s), and the run scales to 93.7 minutes there, within the
+100 that the design allows itself for landing on any host (`doc/failures.md`, "Simulation
+cost"). `.ci/run` prints that host factor and the scaled time at its end.
 
 CPU of each bench in that run, from ngspice's `rusage` in each run's log or the model bench's
 own figures (block benches that call no `rusage` are in the total only):
 
 | Bench | Runs | CPU (min) |
 |---|---|---|
-| orthogonal | 8 seeds at tt | 135.1 |
-| function | 3 corners | 118.3 |
-| transfer | 3 corners | 97.8 |
-| supply | 3 corners | 59.4 |
-| model | 3 corners, and 3 more for its planted fault | 23.4, and about as much in the fault |
-| power | tt | 15.1 |
-| bank_early, decision | 3 corners each | 1.3 each |
-| every process of `.ci/run`, faults, `bank.toml`, `crossed.toml` and tests included | | 507.8 |
+| orthogonal | 8 seeds at tt | 120.7 |
+| function | 3 corners | 103.3 |
+| transfer | 3 corners | 82.9 |
+| supply | 3 corners | 45.8 |
+| model | 3 corners, and 3 more for its planted fault | 17.9, and about as much in the fault |
+| power | tt | 11.9 |
+| decision, bank_early | 3 corners each | 1.0 and 0.8 |
+| every process of `.ci/run`, faults, `bank.toml`, `crossed.toml` and tests included | | 380.0 |
 
 ## Getting started
 

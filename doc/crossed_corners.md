@@ -47,8 +47,11 @@ the position-dependent part of the gain.
 All figures are from the schematic (xschem leaf cells with estimated wire loads). The first
 run is the design as it stood when the crossed corners were first run, from
 `signoff sim signoff/crossed.toml BENCH --corner CORNER` on each bench. The final figures are
-from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-21 (18:28, commit
-ac920cc), which ended in SIGNOFF PASS. The CI runs of commits b486057 (2026-12-20, 19:15) and
+from `signoff run signoff/crossed.toml` in the clean-clone CI run of 2026-12-22 (00:36, commit
+3d21206), which ended in SIGNOFF PASS. Its figures are those of the CI run of commit ac920cc
+(2026-12-21, 18:28) except the comparator's nominal offset, which moved from -0.0025 to
+-0.0052 mV when the comparator bench's ramp went from 100 trips to 50. The CI runs of commits
+b486057 (2026-12-20, 19:15) and
 b51c9fa (2026-12-21, 01:09) read the same figures except the noise, which the 25 fF output wire
 estimates of commit ac920cc lowered from 262 and 237 uV at fast_hot_low and tt_bcs. Between the
 first run and the final one, the three mends below went in, the
@@ -66,7 +69,7 @@ switches narrowed from 0.5 um to 0.3 um.
 | noise (uV rms) | <= 400 | worst, fast_hot_low | 379 | 256 |
 | noise_margin (uV rms) | <= 320 | fast_hot_low, tt_bcs | **379, 341** | 256, 232 |
 | early_bank (% of full scale) | <= 0.05 | slow_cold_high, fast_hot_low, tt_wcs, tt_bcs | | 0.034, 0.030, 0.030, 0.036 |
-| comparator_offset (mV) | -1 to 1 | worst | -0.0012 | -0.0025 |
+| comparator_offset (mV) | -1 to 1 | worst | -0.0012 | -0.0052 |
 
 The bank_switch bench came with commit b51c9fa, after the crossed corners had first been run. It
 is not in `signoff/crossed.toml`; a copy of that file with the bench added, run with
@@ -86,7 +89,7 @@ gives their figures from the same CI run. Before the mends the droop at fast_hot
 
 The `decision` bench (the follower, the StrongARM and their loads at reltol 1e-4 with ngspice's
 default chgtol, nine decisions at +/-2 and +/-50 mV after a symbol of idle, each level from both
-previous latch states) is part of `signoff/crossed.toml`. In the CI run of commit ac920cc it made no wrong decision at any crossed
+previous latch states) is part of `signoff/crossed.toml`. In the CI runs of commits ac920cc and 3d21206 it made no wrong decision at any crossed
 corner, with the regeneration taking 1.310 ns at slow_cold_high, 1.776 ns at fast_hot_low,
 1.610 ns at tt_wcs and 1.608 ns at tt_bcs from the clock's half swing to Q's (schematic, with
 the 40 fF CMP_Q wire estimate; 1.164 to 1.562 ns without it, `signoff sim`, 2026-12-21, 09:16).

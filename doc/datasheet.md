@@ -57,8 +57,8 @@ each symbol boundary, so a row changed in the middle of a symbol decodes from th
 
 ## Figures
 
-Every figure comes from `bash .ci/run` in a clean clone, started on 2026-12-21 at 18:28
-(commit ac920cc), unless the text names another run. Its sign-off ended in SIGNOFF PASS for
+Every figure comes from `bash .ci/run` in a clean clone, started on 2026-12-22 at 00:36
+(commit 3d21206), unless the text names another run. Its sign-off ended in SIGNOFF PASS for
 `signoff/correlator.toml`, `signoff/bank.toml` and `signoff/crossed.toml`. "Extracted bank"
 means both banks from the drawn bank's C-only extraction with every other block its xschem
 schematic and estimated wire loads. The README gives each corner's value.
@@ -70,10 +70,10 @@ schematic and estimated wire loads. The README gives each corner's value.
 | gain spread against tt (0.885) | within +/-6% | -1.1% (fast_hot) | 4.9 points | extracted bank, transfer bench |
 | linearity | <= 1% of full scale | 0.248% (slow_cold) | 0.75 points | extracted bank, transfer bench |
 | orthogonal residual, untrimmed, 8 seeds | <= 1% of matched | 0.207% (seed 7) | 0.79 points | extracted bank with mismatch, orthogonal bench |
-| supply error, 50 mVpp 10 MHz ripple on VDRV | <= 0.5 mV | 0.115 mV (fast_hot) | 0.39 mV | extracted bank, supply bench, one ripple phase |
+| supply error, 50 mVpp 10 MHz ripple on VDRV | <= 0.5 mV | 0.111 mV (fast_hot) | 0.39 mV | extracted bank, supply bench, one ripple phase |
 | input-referred noise of one correlation | <= 400 uV rms | 264 uV rms (fast_hot) | 136 uV | estimate on the extracted bank, noise bench |
-| comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.62 mV | 3.4 mV | schematic with mismatch, comparator bench |
-| power at 128 Mchip/s, sequencer included | <= 1.5 mW at tt | 1.275 mW | 0.23 mW | extracted bank and routed sequencer, power bench |
+| comparator offset at the output, 30 seeds | sigma <= 5 mV | sigma 1.59 mV | 3.4 mV | schematic with mismatch, comparator bench |
+| power at 128 Mchip/s, sequencer included | <= 1.5 mW at tt | 1.279 mW | 0.22 mW | extracted bank and routed sequencer, power bench |
 | model against transistors on gain | <= 2% | 0.37% (slow_cold) | 1.63 points | model and extracted bank, model bench |
 | logic bench | 0 failures, >= 16 symbols | 0 failures, 24 symbols | | RTL and model in Icarus, logic bench |
 | sequencer setup slack, slow and fast corners, 5% derate | >= 0 | 0.244 ns (slow) | 0.244 ns | routed netlist, flow bench |
@@ -87,6 +87,11 @@ OUTP and OUTN, 40 fF on CMP_Q, 150 fF on every sequencer output) moved the linea
 slow_cold from 0.193% to 0.248%, the noise from 242, 219 and 270 uV to 237, 215 and 264 uV and
 the power from 1.280 to 1.275 mW. Reading the model bench's comparison run at chip 6 with its
 new settings, and the model's new terms, moved the gain error at slow_cold from 0.25% to 0.37%.
+Since the CI run of commit ac920cc, the supply and power benches run at reltol 5e-3 and xtrtol 7
+after comparisons with reltol 1e-4 runs, which moved the supply error from 0.097, 0.078 and
+0.115 mV to 0.094, 0.078 and 0.111 mV and the power from 1.275 to 1.279 mW, and the comparator
+bench trips 50 times a seed along its ramp instead of 100, which moved its sigma from 1.62 to
+1.59 mV (`doc/failures.md`, "Simulation cost"). Every other figure is the same in both runs.
 
 The decision figures hold at the two temperature-crossed corners too: the function bench
 decided 2 of 2 at ss, 1.32 V, -40 C and at ff, 1.14 V, 85 C (`make crossed_function`,
@@ -133,7 +138,9 @@ are those of commit ac920cc, extracted bank) read:
 | 315 | 0.0965 | 0.0777 | 0.1152 |
 | worst | 0.0968 at 270 | 0.0799 at 135 | 0.1156 at 225 |
 
-The phase of 0 degrees is the CI run's, and it reads the same figures there. An earlier sweep
+That sweep ran at the supply deck's earlier settings (reltol 2e-3, xtrtol 4), and its phase of
+0 degrees is the CI run of ac920cc, which read the same figures there. At the present settings
+the CI run reads 0.0936, 0.0775 and 0.1109 mV at that phase. An earlier sweep
 at tt alone (commit 95e045a's supply deck, 2026-12-21, 09:52 to 10:30) read 0.0970 to 0.0973 mV.
 
 The error hardly moves with the phase, which suggests that most of it is the extracted bank's
@@ -185,7 +192,8 @@ buffers, the sequencer's outputs and the follower with its loads, row 5 matched 
 read once the shared output has settled) and compares the model's gain on the same pattern with
 it.
 
-The table gives the model bench of the CI run of commit ac920cc. Its block runs read the same
+The table gives the model bench of the CI run of commit 3d21206, whose figures equal those of
+commit ac920cc. Its block runs read the same
 parameters as the runs of 2026-12-21 outside CI (`signoff sim signoff/correlator.toml model
 --corner CORNER`, tt and slow_cold at 17:56, fast_hot at 18:04) that wrote `model/params/`; the
 comparison run's settings changed after those runs.
@@ -233,7 +241,7 @@ static offset included and the noise left out. Over eight model seeds:
 
 | Orthogonal residual (% of matched) | Median | Worst | Source |
 |---|---|---|---|
-| transistors, 8 mismatch seeds | 0.104 | 0.207 | extracted bank with mismatch, orthogonal bench, CI run of ac920cc (0.11 and 0.214 in that of 451e416) |
+| transistors, 8 mismatch seeds | 0.104 | 0.207 | extracted bank with mismatch, orthogonal bench, CI run of 3d21206 as of ac920cc (0.11 and 0.214 in that of 451e416) |
 | transistors without mismatch | 0.012 | | extracted bank, the whole-circuit orthogonal bench of commit 02c1330 with `--samples 0` at tt, 2026-12-21 17:05 |
 | model, 8 seeds, tt | 0.055 | 0.196 | model, model bench run at tt above |
 | model, 8 seeds, slow_cold | 0.056 | 0.179 | model, model bench run at slow_cold above |

@@ -623,6 +623,20 @@ one seed's reference had not been enough for a bench of eight. The orthogonal be
   gives signoff nine slots on the eight cores, so that each fault gets three. The rows are
   bound by CPU either way, because every slot holds a single-threaded run.
 
+**CI time against the slow host, commits 2b382fd and 3d21206.** The clean-clone `.ci/run` of
+commit 2b382fd (started 2026-12-21, 23:36, the orthogonal bench at the looser settings)
+took 41.0 minutes with a decision bench of 17.3 CPU-seconds, 94.1 minutes scaled to the slow
+host. After the orthogonal bench went back to its old settings, the clean-clone run of commit
+3d21206 (2026-12-22, 00:36, empty HOME, nothing else on the machine but the seed-1 reference
+above, stopped for the whole run) took 50.6 minutes: 46.2 for the correlator's rows, 4.4 for
+its faults and under a minute before them. Its decision bench at tt took 21.5 CPU-seconds, a
+host factor of 1.851, so the run scales to 93.7 minutes on the slow host, against 100 allowed.
+The host was about a fifth slower per iteration than in the run of 2b382fd, and the scaled
+times of the two runs agree within half a minute. The model fault's three corners started
+together and ended within 4.1 minutes. The sequencer's flow took 264 s beside the first runs.
+Every figure of the correlator's rows equals that of the run of ac920cc except the supply
+error, the power and the comparator's sigma, as the trials above predicted.
+
 ## Noise floor and orthogonal residual
 
 The runs in this section were made outside CI on 2026-12-21 to find what sets the model's
