@@ -68,10 +68,14 @@ bench at all four crossed corners.
 The specification aims CI at 30 minutes. The clean-clone run above took 50.6 minutes on 8
 cores, because the 18 whole-circuit runs (function, transfer, orthogonal, supply and power) hold
 365 of its 380 CPU-minutes, in single-threaded runs of 12 to 36 CPU-minutes each.
-Its decision bench at tt took 21.5 CPU-seconds, so this host was 1.85 times as fast as the
-slowest host of the machine kind (39.7 s), and the run scales to 93.7 minutes there, within the
-100 that the design allows itself for landing on any host (`doc/failures.md`, "Simulation
-cost"). `.ci/run` prints that host factor and the scaled time at its end.
+Its decision bench at tt read 21.5 s, so this host was 1.85 times as fast as the slowest host
+of the machine kind (39.7 s), and the run scales to 93.7 minutes there, against the 100 that
+the design allows itself for landing on any host. That figure is not yet a sure pass, because
+ngspice's analysis time counts elapsed time, and the decision bench ran beside eight other
+simulations on the eight cores. Corrected for that share, or judged by the whole-circuit runs'
+time per iteration against the run of commit ac920cc, the run scales to 97 to 105 minutes
+(`doc/failures.md`, "Simulation cost"). `.ci/run` prints the host factor and the scaled time at
+its end.
 
 CPU of each bench in that run, from ngspice's `rusage` in each run's log or the model bench's
 own figures (block benches that call no `rusage` are in the total only):
@@ -169,10 +173,12 @@ in `signoff/bank.toml`. The others are the specification's.
 
 The function bench runs at reltol 1e-3 with ngspice's default chgtol, the loosest setting whose
 decisions and regeneration time agreed with the decision bench's reference at seven corners. The
-benches that read held outputs or power (transfer, orthogonal, supply, power) run at reltol 2e-3,
-chgtol 1e-12, xtrtol 4 and a 2 ns step cap. Against runs at reltol 1e-4 with the default chgtol,
-the function bench's held output at tt agreed within 0.006 mV, and the transfer bench at
-slow_cold read the gain 0.07% low and the linearity 0.047 points high. `doc/failures.md` gives
+transfer and orthogonal benches, which read held outputs, run at reltol 2e-3, chgtol 1e-12,
+xtrtol 4 and a 2 ns step cap, and the supply and power benches at reltol 5e-3 and xtrtol 7 with
+the same chgtol and cap. Against runs at reltol 1e-4 with the default chgtol, the function
+bench's held output at tt agreed within 0.006 mV, the transfer bench at slow_cold read the gain
+0.07% low and the linearity 0.047 points high, the orthogonal bench's worst seed read 0.034
+points low, and the supply error and the power moved by at most 0.005 mV and 0.002 mW. `doc/failures.md` gives
 every comparison. The model bench's comparison run takes the sequencer's outputs from its
 Icarus trace (`verif/sequencer_trace.sv`) with the same delays and edges as d_cosim, and runs at
 reltol 2e-3 with chgtol 1e-13, within 0.05% of a reltol 1e-4 run at tt and slow_cold.

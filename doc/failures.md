@@ -590,6 +590,7 @@ compared rather than seconds, because the runs shared the machine.
 | orthogonal, reltol 5e-3 | 30,807 | 0.1938% |
 | orthogonal, xtrtol 7 | 31,896 | 0.2022% |
 | orthogonal, reltol 5e-3 and xtrtol 7 | 29,195 | 0.1945% (176.742 and -0.3438 mV) |
+| orthogonal, seed 1 at tt, reference | 175,827 | 0.1817% (176.580 and -0.3208 mV) |
 | orthogonal, seed 1, CI settings | 35,343 | 0.1742% |
 | orthogonal, seed 1, reltol 1e-3 | 41,074 | 0.1499% |
 | orthogonal, seed 1, reltol 5e-3 and xtrtol 7 (CI run of 2b382fd) | 28,842 | 0.2978% |
@@ -611,9 +612,11 @@ reference and reltol 5e-3 with xtrtol 7 0.046 points below, inside a tenth of th
 (0.076 points), so that deck took the looser settings too. The CI run of commit 2b382fd then
 read seed 1 at 0.2978%, its worst seed, where the CI run of ac920cc had read 0.1742%. Rerun
 with plain ngspice on that deck (2026-12-22, 00:20), seed 1 read 0.1742% at the old settings and
-0.1499% at reltol 1e-3, so the looser settings moved it by more than a tenth of the margin, and
-one seed's reference had not been enough for a bench of eight. The orthogonal bench keeps reltol
-2e-3 and xtrtol 4. On seed 7 its figures read about 0.03 points below the reference.
+0.1499% at reltol 1e-3, and its reference at reltol 1e-4 (00:20 to 02:15, stopped during the
+CI run below) read 0.1817%. The looser settings moved it by 0.116 points, more than a tenth of
+the margin, and one seed's reference had not been enough for a bench of eight. The orthogonal bench keeps reltol
+2e-3 and xtrtol 4, which read seed 1 0.008 points and seed 7 0.034 points below their
+references.
 
 - `.ci/run` runs the sequencer's flow (267 s in the CI run of ac920cc, on two threads) beside
   the correlator's first runs. Only the flow and power benches read the routed sequencer, and
@@ -636,6 +639,24 @@ times of the two runs agree within half a minute. The model fault's three corner
 together and ended within 4.1 minutes. The sequencer's flow took 264 s beside the first runs.
 Every figure of the correlator's rows equals that of the run of ac920cc except the supply
 error, the power and the comparator's sigma, as the trials above predicted.
+
+**The host factor reads elapsed time.** ngspice's "Total analysis time", which
+`signshare/ci_time.py` reads as each run's CPU, counts elapsed time. The decision deck run on
+one core beside a busy loop (2026-12-22, 02:18) reported 43.2 s of analysis time for 21.8
+CPU-seconds, and the seed-1 reference above, stopped for the 51 minutes of the CI run, reported
+6,931 s for 59 CPU-minutes. In the run of 3d21206 the decision bench at tt ran from 40.5 to 40.9
+minutes into the rows beside orthogonal seeds 7 and 8, the three supply runs, the power run,
+the model bench at fast_hot and a droop run, nine simulations or ten with the model bench's
+second process, on eight cores. Its 21.5 s may therefore be up to a quarter above its CPU, and
+the factor of 1.851 low. Corrected for nine, the factor is 2.08 and the run scales to 105
+minutes. The whole-circuit runs give a second estimate. At the same Newton iterations they took
+0.88 (function at tt), 0.87 (orthogonal seed 1) and 0.83 (transfer at tt) of their time in the
+run of ac920cc, whose decision bench ran with no more simulations than cores. Corrected for the
+ninth slot, that puts the factor at 1.92 to 2.03 and the scaled time at 97 to 103 minutes. The
+budget of 100 minutes is therefore met only by the CI run's own print, and not yet by a
+measurement that is free of the shared cores. The next step is to read the decision bench's
+own CPU (for example from /proc of its ngspice process) and to check whether the ninth slot
+pays for itself once the factor is read that way.
 
 ## Noise floor and orthogonal residual
 
