@@ -369,8 +369,8 @@ run on a slower host of the same machine kind. These findings follow.
        scaled to the slow host.
      - the README's CI figures from the clean-clone run of 3d21206 (50.6 minutes, 93.7 scaled
        to the slow host by its own print, 97 to 105 once the decision bench's shared cores are
-       allowed for, so not yet a sure pass); ``signshare/ci_time.py`` and
-       ``test_ci_time.py``.
+       allowed for, so not yet a sure pass, and open in ``signoff/pending``);
+       ``signshare/ci_time.py`` and ``test_ci_time.py``.
    * - R17
      - With TRACK high the data path, the tracking followers and drivers pass 1.5 mW before
        any tracking logic.

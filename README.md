@@ -59,7 +59,8 @@ are missed. The gain misses by 1 to 3%, because the drawn bank's buses and cross
 part of the sampled charge. The dynamic range misses by about 7 dB on the median die, because the
 noise of one correlation (215 to 264 uV rms) and the follower pair's offset (0.23 mV sigma at the
 output) sit close to the 0.8 mV amplitude that decides with a bit-error rate of 1e-3
-(`doc/datasheet.md`). `signoff/pending` is empty. The decisions also hold at the two
+(`doc/datasheet.md`). `signoff/pending` holds one row of the project's own, the CI time on
+the slowest host (below). The decisions also hold at the two
 temperature-crossed corners (`make crossed_function`, `doc/crossed_corners.md`), and the decision
 bench at all four crossed corners.
 
