@@ -142,9 +142,9 @@ OpenSTA. Longer runs are make targets outside CI, with their results in the data
 Every whole-circuit bench runs the sequencer under d_cosim, whose outputs reach the drivers
 `seq_delay` after the clock edge with 100 ps edges: the strobe budget of the corner, 1.5 ns at
 slow_cold and 1.1 ns at tt and fast_hot (`benches/strobe_delay.spice`). The inputs arrive through
-100 ohm per side with 200 ps chip edges, VCM through 100 ohm and the clock through 50 ohm with
-100 ps edges. Both banks are the drawn bank's C-only extraction, and every other block is its
-schematic with the estimated wire loads written beside it.
+100 ohm per side with 200 ps chip edges at the rising CLK edge, VCM through 100 ohm and the clock
+through 50 ohm with 100 ps edges. Both banks are the drawn bank's C-only extraction, and every
+other block is its schematic with the estimated wire loads written beside it.
 
 | Bench | Figures | Circuit and stimulus | Runs |
 |---|---|---|---|

@@ -28,6 +28,12 @@ on its own pair of capacitors, signed by the code chip, while the other bank run
 | 16 to 61 | HOLD high for the ADC |
 | 63 | SEL, crossbar and ZERO off, RST on |
 
+Chip k must be applied at INP and INN from the rising CLK edge that starts it until the next
+rising edge, as in every bench. The cell takes its sample when its bottom-plate switch opens,
+shortly after the falling CLK edge in the middle of the chip, so an input whose chips change near
+that falling edge is sampled in its transition, and the cell then holds mostly the neighbouring
+chip.
+
 HOLD ends one chip before the bank is reset, so an ADC that samples on HOLD's falling edge takes a
 settled value. The sequencer hands the next symbol to the other bank on the falling clock edge of
 chip 63, half a chip before that bank's first sampling window opens. Bank B does not share in
@@ -45,7 +51,7 @@ each symbol boundary, so a row changed in the middle of a symbol decodes from th
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V; follower, comparator and sequencer |
 | VDRV | supply | 1.14 to 1.32 V; switch drivers only |
-| INP, INN | in | baseband, 0.25 V common mode, up to +/-200 mV differential per chip |
+| INP, INN | in | baseband, 0.25 V common mode, up to +/-200 mV differential per chip, each chip applied at the rising CLK edge that starts it (Operation) |
 | VCM | in | 0.25 V reference |
 | IBIAS | in | 10 uA drawn from the bias diode |
 | CLK | in | 128 MHz chip clock, 50% duty |
