@@ -371,7 +371,7 @@ run on a slower host of the same machine kind. These findings follow.
        to the slow host by its own print, 97 to 105 once the decision bench's shared cores are
        allowed for, so not yet a sure pass, and open in ``signoff/pending``);
        ``signshare/ci_time.py`` and ``test_ci_time.py``.
-   * - C21
+   * - C31
      - No document set the input timing against CLK: chips centred on rising edges are sampled
        in their transition, mostly as the next chip.
      - low (usability)
